@@ -1,0 +1,45 @@
+Mikstak receive-path settling after TXEN falls
+.include ip/mikstak.spice
+.include benches/include/switch.spice
+.include benches/include/logic.spice
+
+* PD RELEASED AT 50 NS, WAKE INTO TRANSMIT, TXEN FALLS AT 9 US
+.param pdstart=1 pdfall=50n t_edge=9u f0=915e6
+
+* -10 DBM TONE BURSTS INTO ANT
+* 8 periods every 37, from the TXEN edge on; each starts at a zero crossing
+vburst burst 0 pulse(0 1 {t_edge} 1p 1p {8/f0-2p} {37/f0})
+bsource ant_drive 0 v = 0.2*v(burst)*sin(2*pi*f0*time)
+rsource ant_drive ant 50
+rtx tx 0 50
+rrx rx 0 50
+
+* FINAL VALUE: A SECOND SWITCH SETTLED IN RECEIVE FROM THE START
+* its logic inputs held at the receive levels; three bursts
+xref ref_tx ref_rx ref_ant ref_tx_on ref_rx_on ref_bias_en ref_boost ref_pgood vddh vddl 0
++ mikstak_switch
+vref_rx ref_rx_level 0 {vlogic}
+xref_tx 0 0 0 vddl vddl ref_tx_on sky130_fd_sc_hd__buf_2
+xref_rx ref_rx_level 0 0 vddl vddl ref_rx_on sky130_fd_sc_hd__buf_2
+xref_bias ref_rx_level 0 0 vddl vddl ref_bias_en sky130_fd_sc_hd__buf_2
+xref_boost 0 0 0 vddl vddl ref_boost sky130_fd_sc_hd__buf_2
+vref_burst ref_burst 0 pwl(0 0 {t_edge} 0 {t_edge+1p} 1 {t_edge+8/f0} 1 {t_edge+8/f0+1p} 0
++ {t_edge+37/f0} 0 {t_edge+37/f0+1p} 1 {t_edge+45/f0} 1 {t_edge+45/f0+1p} 0
++ {t_edge+74/f0} 0 {t_edge+74/f0+1p} 1 {t_edge+82/f0} 1 {t_edge+82/f0+1p} 0)
+bref_source ref_ant_drive 0 v = 0.2*v(ref_burst)*sin(2*pi*f0*time)
+rref_source ref_ant_drive ref_ant 50
+rref_tx ref_tx 0 50
+rref_rx ref_rx 0 50
+
+* a 0.5 dB window on burst amplitudes: 0.5 % tolerance serves
+.option reltol=5e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 10.6u 8.95u
+let v_rx = v(rx)
+let v_ref = v(ref_rx)
+wrdata settle.txt v_rx v_ref
+.endc
+.end

@@ -1,0 +1,51 @@
+* Mikstak: 915 MHz SPDT transmit/receive switch, SKY130
+
+* THE IP: ANALOG SWITCH AND ITS SEQUENCER
+.subckt mikstak TX RX ANT TXEN PD CLK VDDH VDDL VSS
+xswitch TX RX ANT tx_on rx_on bias_en boost pgood VDDH VDDL VSS mikstak_switch
+xseq CLK TXEN PD pgood tx_on rx_on bias_en boost VDDL VSS seq_bbm
+.ends
+
+* THE ANALOG SWITCH
+* Everything but the logic: arms, DC blocks, bias, gate drive and supply-good.
+.subckt mikstak_switch TX RX ANT TX_ON RX_ON BIAS_EN BOOST PGOOD VDDH VDDL VSS
+
+* RF PORTS
+* bottom plates face the pads; each block carries its port's 4 kohm R_SD
+xblock_tx TX tx_i mid VSS dc_block
+xblock_ant ANT ant_i mid VSS dc_block
+xblock_rx RX rx_i mid VSS dc_block
+
+* ARMS
+xtx_series tx_i ant_i g_txs VDDH VSS tx_series_arm
+xtx_shunt tx_i ret_tx g_txsh mid VDDH VSS tx_shunt_arm
+xrx_series ant_i rx_i g_rxs mid VDDH VSS rx_series_arm
+xrx_shunt rx_i ret_rx g_rxsh mid VDDH VSS rx_shunt_arm
+
+* MID-SUPPLY BIAS
+xdivider VDDH en_hb boost_h boost_hb mid VSS mid_divider
+
+* GATE DRIVE
+* each series gate and its own shunt's gate come from one shifter as q and qb
+xshift_tx TX_ON g_txs g_txsh VDDH VDDL VSS level_shifter
+xshift_rx RX_ON g_rxs g_rxsh VDDH VDDL VSS level_shifter
+xshift_bias BIAS_EN bias_h en_hb VDDH VDDL VSS level_shifter
+xshift_boost BOOST boost_h boost_hb VDDH VDDL VSS level_shifter
+
+* SUPPLY-GOOD, THE SEQUENCER'S RESET
+xsupply VDDH VDDL VSS PGOOD supply_good
+
+* ESTIMATED WIRE LOADS
+* Routing estimates for the schematic view: about 0.1 fF/um of metal 3 to
+* substrate. The RF nodes' lengths follow the block floor plan; a drawn block
+* loses its lines here.
+cw_tx_i tx_i VSS 60f
+cw_ant_i ant_i VSS 80f
+cw_rx_i rx_i VSS 60f
+cw_g_txs g_txs VSS 40f
+cw_g_txsh g_txsh VSS 30f
+cw_g_rxs g_rxs VSS 80f
+cw_g_rxsh g_rxsh VSS 40f
+cw_en_hb en_hb VSS 20f
+cw_mid mid VSS 150f
+.ends

@@ -1,0 +1,111 @@
+// Break-before-make T/R sequencer: wake with boost, then the TX or RX arm with a dead time between them.
+module seq_bbm #(
+  parameter int WAKE_CLOCKS = 256,  // 8 us at 32 MHz
+  parameter int DEAD_CLOCKS = 4
+) (
+  input  logic clk,
+  input  logic txen,
+  input  logic pd,
+  input  logic pgood,
+  output logic tx_on,
+  output logic rx_on,
+  output logic bias_en,
+  output logic boost
+);
+
+  localparam int CW = $clog2(WAKE_CLOCKS > DEAD_CLOCKS ? WAKE_CLOCKS : DEAD_CLOCKS);
+
+  // state = {b, w, t, r}: bias_en = b, boost = w, tx_on = t & ~r, rx_on = r & ~t.
+  // Every taken transition (async clear included) flips at most one of t, r, so
+  // each output is one flop or a decode with one moving input; t = r = 1 is
+  // unused and decodes to both arms off.
+  localparam logic [3:0] PD   = 4'b0000;
+  localparam logic [3:0] WAKE = 4'b1100;
+  localparam logic [3:0] DEAD = 4'b1000;
+  localparam logic [3:0] TX   = 4'b1010;
+  localparam logic [3:0] RX   = 4'b1001;
+
+  logic [3:0]    state;
+  logic [CW-1:0] cnt;
+
+  // reset synchroniser: async assert, release through two flops
+  logic arst_n, rst_q1, rst_n;
+  assign arst_n = pgood & ~pd;
+
+  // D = arst_n (1 whenever it matters) spares a tie cell
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) rst_q1 <= 1'b0;
+    else         rst_q1 <= arst_n;
+
+  // second stage on the falling edge: rst_n and txen_s move half a cycle away
+  // from the gated clock's edge, so the ICG insertion delay cannot race them
+  // (no clock tree is built); 15 ns is ample settling for the first stage
+  always_ff @(negedge clk or negedge arst_n)
+    if (!arst_n) rst_n <= 1'b0;
+    else         rst_n <= rst_q1;
+
+  // txen synchroniser, same arrangement
+  logic txen_q1, txen_s;
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) txen_q1 <= 1'b0;
+    else         txen_q1 <= txen;
+
+  always_ff @(negedge clk or negedge arst_n)
+    if (!arst_n) txen_s <= 1'b0;
+    else         txen_s <= txen_q1;
+
+  // clock gate: off in reset and while an arm is on and txen_s agrees with it
+  logic idle, cg_en, gclk;
+  assign idle  = (state == TX && txen_s) || (state == RX && !txen_s);
+  assign cg_en = rst_n & ~idle;
+
+  sky130_fd_sc_hd__dlclkp_1 u_icg (
+    .CLK  (clk),
+    .GATE (cg_en),
+    .GCLK (gclk)
+  );
+
+  logic [3:0] arm;
+  assign arm = txen_s ? TX : RX;
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      state <= PD;
+      cnt   <= '0;
+    end else begin
+      case (state)
+        PD: begin
+          state <= WAKE;
+          cnt   <= '0;
+        end
+        WAKE, DEAD: begin
+          if (cnt == CW'(state == WAKE ? WAKE_CLOCKS - 1 : DEAD_CLOCKS - 1)) begin
+            state <= arm;
+            cnt   <= '0;
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end
+        TX: begin
+          if (!txen_s) state <= DEAD;
+          cnt <= '0;
+        end
+        RX: begin
+          if (txen_s) state <= DEAD;
+          cnt <= '0;
+        end
+        default: begin
+          state <= PD;
+          cnt   <= '0;
+        end
+      endcase
+    end
+
+  // port buffers: state[3:2] stay internal nets (nodesets), the ports get drive
+  sky130_fd_sc_hd__buf_2 u_bias_buf  (.A(state[3]), .X(bias_en));
+  sky130_fd_sc_hd__buf_2 u_boost_buf (.A(state[2]), .X(boost));
+  assign tx_on   = state[1] & ~state[0];
+  assign rx_on   = state[0] & ~state[1];
+
+endmodule
