@@ -9,6 +9,9 @@ rsource tx_drive tx 50
 rant ant 0 50
 rrx rx 0 50
 
+* ratios of swings and gains above 1 %: 0.5 % tolerance serves
+.option reltol=5e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

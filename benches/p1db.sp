@@ -12,18 +12,21 @@ rsource tx_drive tx 50
 rant ant 0 50
 rrx rx 0 50
 
+* ratios of swings and gains above 1 %: 0.5 % tolerance serves
+.option reltol=5e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 source benches/include/state.ngs
-tran 12p 104.918n 0 12p
+tran 12p 106n 0 12p
 wrdata p1db.txt v(ant)
 
 * with the tub-to-substrate network
 alterparam subnet=1
 reset
-tran 12p 104.918n 0 12p
+tran 12p 106n 0 12p
 wrdata p1db_sub.txt v(ant)
 .endc
 .end

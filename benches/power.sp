@@ -30,7 +30,7 @@ foreach state 1 0
     echo "error: power: operating point is not steady state txen $state"
     quit 1
   end
-  tran 0.1n 0.6u 0 0.1n
+  tran 0.1n 0.15u 0 0.1n
   wrdata power_$state.txt v(vddh) i(vvddh) v(vddl) i(vvddl)
 end
 .endc

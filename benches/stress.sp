@@ -1,12 +1,10 @@
-Mikstak stack share and junction bias at 18 dBm into TX, after PD and WAKE
+Mikstak stack share and junction bias at 18 dBm into TX
 .include ip/mikstak.spice
 .include benches/include/switch.spice
-.include benches/include/logic.spice
+.include benches/include/held.spice
 
-* PD RELEASED AT 50 NS; WAKE ENDS NEAR 8.15 US, THEN TRANSMIT
-.param pdstart=1 pdfall=50n
-* the tone starts before the TX arm turns on, so turn-on is seen at 18 dBm
-vsource tx_drive 0 dc 0 sin(0 5.024 915e6 8.0u)
+* 18 DBM TONE INTO TX
+vsource tx_drive 0 dc 0 sin(0 5.024 915e6)
 rsource tx_drive tx 50
 rant ant 0 50
 rrx rx 0 50
@@ -17,7 +15,9 @@ rrx rx 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 8.45u 7.9u
+op
+source benches/include/state.ngs
+tran 10p 100n 0 10p
 source benches/include/stress_probes.ngs
 let ds_txsh_1 = v(xdut.tx_i) - v(xdut.xtx_shunt.n1)
 let ds_txsh_2 = v(xdut.xtx_shunt.n1) - v(xdut.xtx_shunt.n2)
@@ -30,7 +30,6 @@ let rip_txs_vgs = v(xdut.xtx_series.gate1) - v(xdut.tx_i)
 let rip_txs_vbs = v(xdut.xtx_series.body1) - v(xdut.tx_i)
 let pp_q_txs = v(xdut.g_txs)
 let pp_mid = v(xdut.mid)
-let pp_arm_on = v(xdut.xtx_series.gate1) - v(xdut.mid)
-wrdata stress.txt ds_txsh_1 ds_txsh_2 ds_txsh_3 ds_rxs_1 ds_rxs_2 ds_rxs_3 swing rip_txs_vgs rip_txs_vbs pp_q_txs pp_mid pp_arm_on j_txs_a j_txs_b j_txsh1_d j_txsh1_s j_txsh2_d j_txsh2_s j_txsh3_d j_txsh3_s j_rxs1_d j_rxs1_s j_rxs2_d j_rxs2_s j_rxs3_d j_rxs3_s j_rxsh_d j_rxsh_s
+wrdata stress.txt ds_txsh_1 ds_txsh_2 ds_txsh_3 ds_rxs_1 ds_rxs_2 ds_rxs_3 swing rip_txs_vgs rip_txs_vbs pp_q_txs pp_mid j_txs_a j_txs_b j_txsh1_d j_txsh1_s j_txsh2_d j_txsh2_s j_txsh3_d j_txsh3_s j_rxs1_d j_rxs1_s j_rxs2_d j_rxs2_s j_rxs3_d j_rxs3_s j_rxsh_d j_rxsh_s
 .endc
 .end

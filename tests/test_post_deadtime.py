@@ -66,3 +66,13 @@ def test_missing_file_fails(tmp_path, run_post):
     write(tmp_path / "a.txt", (0.7e-6, 5), (-1, 0.5e-6))
     status, figures, err = run_post(deadtime, ["a.txt", "b.txt"])
     assert status == 1 and figures == {} and "b.txt" in err
+
+
+def test_threshold_moves_both_edges(tmp_path, run_post):
+    # edges are 10 ns from -1.5 V to +1.5 V: 0.3 V above mid is 1 ns later on
+    # the rise and 1 ns earlier on the fall, so the gap grows by 2 ns
+    write(tmp_path / "d.txt", (0.7e-6, 5), (-1, 0.5e-6))
+    status, plain, _ = run_post(deadtime, ["d.txt"])
+    status_above, above, _ = run_post(deadtime, ["d.txt", "--on-above", "0.3"])
+    assert status == status_above == 0
+    assert above["dead_ns"] == pytest.approx(plain["dead_ns"] + 2.0, abs=0.05)

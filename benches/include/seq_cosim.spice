@@ -1,13 +1,11 @@
-* seq_bbm as a digital co-simulation: the synthesised gate netlist in Icarus
-* (XSPICE d_cosim), kit buffers on the outputs; same ports as the transistor
-* subckt seq_bbm, for long transients that need the real logic and not its
-* ~1000 transistors. Needs `make cosim` (build/seq/cosim/seq_bbm.vvp), the
-* deck parameter vlogic, and signoff to put the project root for $ROOT.
-* Without the file, Icarus only prints an error and the outputs stay 0.
-* One instance a deck: a second one crashes ngspice (one Icarus a process).
-* Bridges and d_cosim: 0.1 ns delays, not XSPICE's 1 ns defaults. The kit's
-* unit-delay flop models add 1 ns clock to output: clock edge to port is
-* 1.6 ns here, 0.7 ns in transistors (tt); PD to port 2.6 ns, 0.8 ns.
+* seq_bbm co-simulated: the synthesised gate netlist in Icarus (d_cosim)
+* Needs build/seq/cosim/seq_bbm.vvp (make seq). Without it Icarus only prints
+* an error and every output stays 0, so a bench must check that its arm turned on.
+* One instance a deck and one run a deck: a second start of Icarus in one
+* ngspice process fails.
+* Bridges and d_cosim take 0.1 ns, not XSPICE's 1 ns. The kit's unit-delay flop
+* models add 1 ns, so a clock edge reaches a port 1.6 ns later (0.7 ns in
+* transistors, tt).
 
 .model seq_cosim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/cosim/seq_bbm.vvp"] delay=0.1n
 

@@ -1,7 +1,7 @@
 """Dead time between the TX and RX series arms.
 
 Columns tx_* and rx_* hold each series gate minus mid; an arm is on while any
-of its columns is above zero. Edges are found by linear interpolation. Each
+of its columns is above on-above (0 V unless given). Edges are found by linear interpolation. Each
 file is the record of one switch instance; the least gap over all is taken.
 """
 
@@ -25,10 +25,10 @@ class Interval:
     end: float  # +inf: still on at the record end
 
 
-def on_intervals(arm, time, values):
-    on = values > 0
+def on_intervals(arm, time, values, above=0.0):
+    on = values > above
     edges = np.flatnonzero(on[1:] != on[:-1])
-    crossings = time[edges] + (0 - values[edges]) / (values[edges + 1] - values[edges]) * (
+    crossings = time[edges] + (above - values[edges]) / (values[edges + 1] - values[edges]) * (
         time[edges + 1] - time[edges])
     bounds = list(crossings)
     if on[0]:
@@ -73,7 +73,7 @@ def gaps(table, arms):
     return [gap for _, gap in sorted(result)]
 
 
-def arm_intervals(table):
+def arm_intervals(table, above):
     arms = {}
     for arm in ARMS:
         names = [name for name in table.names if name.startswith(arm + "_")]
@@ -81,7 +81,7 @@ def arm_intervals(table):
             raise PostError(f"{table.path}: no {arm}_ columns")
         intervals = []
         for name in names:
-            intervals += on_intervals(arm, table.scale, table.real(name))
+            intervals += on_intervals(arm, table.scale, table.real(name), above)
         arms[arm] = merged(intervals)
     return arms
 
@@ -89,12 +89,14 @@ def arm_intervals(table):
 def measure(argv):
     parser = argparse.ArgumentParser(prog="deadtime.py", description=__doc__)
     parser.add_argument("files", nargs="+", help="one record a switch instance")
+    parser.add_argument("--on-above", type=float, default=0.0,
+                        help="gate minus mid above which an arm counts as on (V)")
     args = parser.parse_args(argv)
 
     found = []
     for name in args.files:
         table = waves.read(name)
-        found += gaps(table, arm_intervals(table))
+        found += gaps(table, arm_intervals(table, args.on_above))
     if not found:
         raise PostError(f"{', '.join(args.files)}: no change from one arm to the other")
     return [("dead_ns", min(found) * 1e9), ("dead_edges", len(found))], []

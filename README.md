@@ -1,0 +1,81 @@
+# Mikstak
+
+Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the radio of a wearable patient monitor, in SKY130. TX (the power amplifier) and RX (the low-noise amplifier) share the antenna port ANT. The switch is a stacked, body-floated bulk-CMOS design: every switch device is an nfet_g5v0d10v5 in its own deep n-well, with its gate, body and well floated through res_high_po resistors and its source and drain held at mid-supply, so that the off devices divide the RF swing. A mid-supply divider with a wake boost, four level shifters from the 1.8 V logic supply to the 3.0 to 3.6 V switch supply, a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd complete it. It is built for 18 dBm at 1 dB compression.
+
+## Block diagram
+
+```
+ TX o--||--tx_i--[tx_series_arm: 1 device]--ant_i--||--o ANT
+     36 pF   |                                |      36 pF
+     [tx_shunt_arm: 3 devices, graded Ccomp]  [rx_series_arm: 3 devices, graded Ccomp]
+             |                                |
+       ret_tx (72 pF to VSS)                rx_i--||--o RX
+                                              |    36 pF
+                                      [rx_shunt_arm: 1 device]
+                                              |
+                                        ret_rx (72 pF to VSS)
+
+ VDDH --[mid_divider: enable pfet, res_high_po legs, wake boost, 24 pF]-- mid --> every R_SD
+ VDDH, VDDL --[supply_good]-- pgood
+ CLK, TXEN, PD, pgood --[seq_bbm, VDDL]-- tx_on, rx_on, bias_en, boost
+      --> 4 x [level_shifter VDDL to VDDH] --> series and shunt gates, en_hb, boost_h/boost_hb
+```
+
+| port | direction | level | use |
+|---|---|---|---|
+| TX, RX, ANT | RF | 50 ohm | outer plates of the on-die DC blocks |
+| TXEN | input | VDDL logic | 1 = transmit |
+| PD | input | VDDL logic | 1 = power-down: both series arms and the divider off |
+| CLK | input | VDDL logic | 32 MHz |
+| VDDH | supply | 3.0 to 3.6 V | switch supply |
+| VDDL | supply | 1.62 to 1.98 V | sequencer and shifter inputs |
+| VSS | supply | 0 V | substrate |
+
+## Results
+
+The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026-12-23, started 00:56 UTC on this 8-core machine; it took about 50 minutes of wall time, most of it in runs that stopped at the sign-off's 30-minute limit. Every figure is from the schematic view (nothing is drawn yet). The whole-switch benches hold the sequencer's outputs at the state's levels, except the power bench, which simulates the sequencer as kit transistors (docs/design-notes.md). That run had no pending list yet, so it ended SIGNOFF FAIL; since then the power bench's record was cut from 0.7 to 0.3 us and the planted fault rebuilds only the synthesis.
+
+| row | limit | tt | worst corner run | status |
+|---|---|---|---|---|
+| tx_il, TX to ANT loss | <= 1.3 dB | 0.65 dB | 0.90 dB, ss_hot | met |
+| rx_il, ANT to RX loss | <= 2.0 dB | 0.98 dB | 1.46 dB, ss_hot | met |
+| tx_rx_iso, TX to RX isolation | >= 25 dB (stretch 35) | 49.1 dB | 46.0 dB, ss_hot | met, stretch met |
+| tx_rx_iso_substrate | reported | 49.1 dB | 46.0 dB, ss_hot | met |
+| ip1db, TX input P1dB | >= 18 dBm (stretch 21) | >= 24 dBm | >= 24 dBm at tt, ss_hot, ff_hot, ff_cold; ss_cold did not finish | pending (tool) |
+| ip1db_substrate | reported | >= 24 dBm | as above | reported |
+| h2 at 14 dBm | <= -40 dBc | -56.2 dBc | -55.1 dBc, ff_cold; ss corners did not finish | pending (tool) |
+| h3 at 14 dBm | <= -40 dBc | -54.7 dBc | -54.7 dBc, tt; ss corners did not finish | pending (tool) |
+| stack_share at 18 dBm | <= 1.4 | 1.074 | 1.075, ss_hot | met where run |
+| junction_fwd at 18 dBm | <= 0.3 V | 0.71 V | 0.82 V, ss_cold | pending: unmet |
+| rx_settle | <= 1000 ns | not finished | - | pending (tool) |
+| dead_time | >= 10 ns | not finished | - | pending (tool); 4 clocks (125 ns) at gate level in seq_sim |
+| power_tx, power_rx | <= 130 uW at tt | not finished with a 0.7 us record | - | pending (tool) |
+| rx_stack_vdg_spread (mismatch, 10 samples) | reported, <= 1.4 | 1.237 (3 sigma) | tt only | met |
+| seq_failures | 0 | 0 | no corners | met |
+| model_rx_il, seq_setup_slack, seq_hold_slack, seq_violations | | not built | | pending |
+| tt_tx_il, tt_rx_il, tt_tx_rx_iso, tt_ip1db (the project's own) | as above, tt | 0.65 dB, 0.98 dB, 49.1 dB, >= 24 dBm | tt only | met |
+
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+```
+make        # netlists, the sequencer, then each bench at tt through signoff sim
+make test   # the tests: post-script tests, then the whole sign-off run (what CI runs)
+```
+
+`make test` expects Python packages from `requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib, pytest); `.ci/run` makes a virtual environment with them, runs `make test`, prints `signoff/pending` and counts the rows.
+
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf cells; `scripts/draw_arms.py` draws the five arm and block schematics |
+| `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic) |
+| `rtl/seq_bbm.sv`, `logic/` | the sequencer and its synthesis (`make seq`) |
+| `benches/` | whole-switch benches, block benches, post scripts |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `docs/`, `doc/` | design notes, the review table, the design review record |
