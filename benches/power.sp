@@ -31,7 +31,7 @@ foreach state 1 0
     quit 1
   end
   tran 0.1n 0.15u 0 0.1n
-  wrdata power_$state.txt v(vddh) i(vvddh) v(vddl) i(vvddl)
+  wrdata power_{$state}.txt v(vddh) i(vvddh) v(vddl) i(vvddl)
 end
 .endc
 .end

@@ -33,7 +33,7 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026-12-23, started 00:56 UTC on this 8-core machine; it took about 50 minutes of wall time, most of it in runs that stopped at the sign-off's 30-minute limit. Every figure is from the schematic view (nothing is drawn yet). The whole-switch benches hold the sequencer's outputs at the state's levels, except the power bench, which simulates the sequencer as kit transistors (docs/design-notes.md). That run had no pending list yet, so it ended SIGNOFF FAIL; since then the power bench's record was cut from 0.7 to 0.3 us and the planted fault rebuilds only the synthesis.
+The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026-12-23, started 00:56 UTC on this 8-core machine; it took 46 minutes of wall time, most of it in runs that stopped at the sign-off's 30-minute limit. Every figure is from the schematic view (nothing is drawn yet). The whole-switch benches hold the sequencer's outputs at the state's levels, except the power bench, which simulates the sequencer as kit transistors (docs/design-notes.md). That run had no pending list yet, so it ended SIGNOFF FAIL; since then the power bench's record was cut from 0.7 to 0.3 us and the planted fault rebuilds only the synthesis.
 
 | row | limit | tt | worst corner run | status |
 |---|---|---|---|---|
@@ -45,8 +45,8 @@ The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026
 | ip1db_substrate | reported | >= 24 dBm | as above | reported |
 | h2 at 14 dBm | <= -40 dBc | -56.2 dBc | -55.1 dBc, ff_cold; ss corners did not finish | pending (tool) |
 | h3 at 14 dBm | <= -40 dBc | -54.7 dBc | -54.7 dBc, tt; ss corners did not finish | pending (tool) |
-| stack_share at 18 dBm | <= 1.4 | 1.074 | 1.075, ss_hot | met where run |
-| junction_fwd at 18 dBm | <= 0.3 V | 0.71 V | 0.82 V, ss_cold | pending: unmet |
+| stack_share at 18 dBm | <= 1.4 | 1.074 | 1.080, ff_hot | met |
+| junction_fwd at 18 dBm | <= 0.3 V | 0.71 V | 0.82 V, ss_cold (0.15 V at ff_hot) | pending: unmet |
 | rx_settle | <= 1000 ns | not finished | - | pending (tool) |
 | dead_time | >= 10 ns | not finished | - | pending (tool); 4 clocks (125 ns) at gate level in seq_sim |
 | power_tx, power_rx | <= 130 uW at tt | not finished with a 0.7 us record | - | pending (tool) |

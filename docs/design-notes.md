@@ -38,3 +38,7 @@ The sign-off maps the kit's diode elements onto its own models, so the project c
 - Benches that measure ratios of swings or gains run at reltol 5e-3; the harmonics bench keeps the default 1e-3.
 - The sequencer runs as kit transistors in the power bench, and as its synthesised netlist co-simulated in Icarus where a run needs its logic to act.
 - The whole-switch dead-time and settling benches do not finish within 15 minutes at one corner (a single arm change at 10 ps steps did not finish 400 ns in 400 s). They stay in the configuration with a 3 minute limit and their rows stay open (signoff/pending).
+
+## Open
+
+- **Junction forward bias of the on TX series device.** At 18 dBm its floated body, which starts at 0 V, rises to about 2.1 V mean within 20 ns and swings above the source and drain at the peaks: 0.71 V forward at tt, 0.63 to 0.82 V at ss_hot, ss_cold and ff_cold, 0.15 V at ff_hot (stress, 2026-12-23). The prototype on the kit's ngspice-library models kept the same junctions 1.1 V reverse, so the combined models' device or junction behaviour is the first suspect; the cause is not found yet.

@@ -4,7 +4,7 @@ Each finding of the plan's review, where the project tests it, and its figure at
 
 | finding | where it is tested | figure at tt | status |
 |---|---|---|---|
-| R1 tub junctions unbalance the stacks | `stress`: share per device, with pw2dn and ps2dn in every unit | share_max 1.074 (TX shunt 1.01 to 1.06, RX stack 1.00 to 1.07); 1.069 to 1.075 at the other corners run | met |
+| R1 tub junctions unbalance the stacks | `stress`: share per device, with pw2dn and ps2dn in every unit | share_max 1.074 (TX shunt 1.01 to 1.06, RX stack 1.00 to 1.07); 1.069 to 1.080 at the other corners | met |
 | R2 floats load the path and ripple the on device | `sp_rx`, `harm`, `stress` ripple figures | rx_il 0.98 dB; H2 -56.2 dBc; on-device Vgs ripple 4.5 %, Vbs ripple 13.1 % of the swing | rows met where run; the plan's 2 % ripple target is not met |
 | R3 divider switch gated the wrong way | operating-point check of mid in every steady bench (`benches/include/state.ngs`) | mid 1.645 V at 3.3 V | met |
 | R4 RX shunt too narrow | `sp_tx`: iso_db | 49.1 dB (46.0 at ss_hot) | met, stretch met |
