@@ -1,8 +1,9 @@
 """Dead time between the TX and RX series arms.
 
 Columns tx_* and rx_* hold each series gate minus mid; an arm is on while any
-of its columns is above on-above (0 V unless given). Edges are found by linear interpolation. Each
-file is the record of one switch instance; the least gap over all is taken.
+of its columns is above on-above (0 V unless given). Edges are found by linear
+interpolation. Each file is the record of one switch instance; the least gap
+over all is taken.
 """
 
 import argparse

@@ -33,7 +33,7 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026-12-23, started 00:56 UTC on this 8-core machine; it took 46 minutes of wall time, most of it in runs that stopped at the sign-off's 30-minute limit. Every figure is from the schematic view (nothing is drawn yet). The whole-switch benches hold the sequencer's outputs at the state's levels, except the power bench, which simulates the sequencer as kit transistors (docs/design-notes.md). That run had no pending list yet, so it ended SIGNOFF FAIL; since then the power bench's record was cut from 0.7 to 0.3 us and the planted fault rebuilds only the synthesis.
+The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026-12-23, started 00:56 UTC on this 8-core machine; it took 46 minutes of wall time, most of it in runs that stopped at the sign-off's 30-minute limit. Every figure is from the schematic view (nothing is drawn yet). The whole-switch benches hold the sequencer's outputs at the state's levels, except the power bench, which simulates the sequencer as kit transistors (docs/design-notes.md). That run had no pending list yet, so it ended SIGNOFF FAIL; since then the power bench's record was cut from 0.7 to 0.3 us, a file-name bug in it was fixed, and the planted fault rebuilds only the synthesis. CI's run of 2026-12-23 01:36 UTC (45 min 50 s) ended SIGNOFF OPEN, 9 rows passed and 0 failed, with the power bench still failing on that file name.
 
 | row | limit | tt | worst corner run | status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from one whole `signoff run signoff/mikstak.toml` of 2026
 | junction_fwd at 18 dBm | <= 0.3 V | 0.71 V | 0.82 V, ss_cold (0.15 V at ff_hot) | pending: unmet |
 | rx_settle | <= 1000 ns | not finished | - | pending (tool) |
 | dead_time | >= 10 ns | not finished | - | pending (tool); 4 clocks (125 ns) at gate level in seq_sim |
-| power_tx, power_rx | <= 130 uW at tt | not finished with a 0.7 us record | - | pending (tool) |
+| power_tx, power_rx | <= 130 uW at tt | 48.6 uW, 49.7 uW (`signoff sim signoff/mikstak.toml power --corner tt`, 2026-12-23, after its file-name fix) | tt only | met |
 | rx_stack_vdg_spread (mismatch, 10 samples) | reported, <= 1.4 | 1.237 (3 sigma) | tt only | met |
 | seq_failures | 0 | 0 | no corners | met |
 | model_rx_il, seq_setup_slack, seq_hold_slack, seq_violations | | not built | | pending |
