@@ -58,22 +58,22 @@ rrx_low_first rx_low_first 0 50
 * not finish in 30 minutes.
 .option reltol=5e-3
 
-.save v(xhigh_first.xtx_series.gate1) v(xhigh_first.xrx_series.gate1)
-+ v(xhigh_first.xrx_series.gate2) v(xhigh_first.xrx_series.gate3)
+.save v(xhigh_first.xtx_series.gate1) v(xhigh_first.xrx_core.xseries_gate1)
++ v(xhigh_first.xrx_core.xseries_gate2) v(xhigh_first.xrx_core.xseries_gate3)
 + v(xhigh_first.tx_i) v(xhigh_first.ant_i) v(xhigh_first.rx_i)
-+ v(xhigh_first.xrx_series.n1) v(xhigh_first.xrx_series.n2)
-+ v(xhigh_first.xtx_shunt.n1) v(xhigh_first.xtx_shunt.n2) v(xhigh_first.ret_tx) v(xhigh_first.ret_rx)
++ v(xhigh_first.xrx_core.xseries_n1) v(xhigh_first.xrx_core.xseries_n2)
++ v(xhigh_first.xtx_shunt.n1) v(xhigh_first.xtx_shunt.n2) v(xhigh_first.ret_tx) v(xhigh_first.xrx_core.ret)
 + v(xhigh_first.xtx_series.body1) v(xhigh_first.xtx_shunt.body1) v(xhigh_first.xtx_shunt.body2)
-+ v(xhigh_first.xtx_shunt.body3) v(xhigh_first.xrx_series.body1) v(xhigh_first.xrx_series.body2)
-+ v(xhigh_first.xrx_series.body3) v(xhigh_first.xrx_shunt.body1)
-.save v(xlow_first.xtx_series.gate1) v(xlow_first.xrx_series.gate1)
-+ v(xlow_first.xrx_series.gate2) v(xlow_first.xrx_series.gate3)
++ v(xhigh_first.xtx_shunt.body3) v(xhigh_first.rx_body1) v(xhigh_first.rx_body2)
++ v(xhigh_first.rx_body3) v(xhigh_first.rx_body_shunt)
+.save v(xlow_first.xtx_series.gate1) v(xlow_first.xrx_core.xseries_gate1)
++ v(xlow_first.xrx_core.xseries_gate2) v(xlow_first.xrx_core.xseries_gate3)
 + v(xlow_first.tx_i) v(xlow_first.ant_i) v(xlow_first.rx_i)
-+ v(xlow_first.xrx_series.n1) v(xlow_first.xrx_series.n2)
-+ v(xlow_first.xtx_shunt.n1) v(xlow_first.xtx_shunt.n2) v(xlow_first.ret_tx) v(xlow_first.ret_rx)
++ v(xlow_first.xrx_core.xseries_n1) v(xlow_first.xrx_core.xseries_n2)
++ v(xlow_first.xtx_shunt.n1) v(xlow_first.xtx_shunt.n2) v(xlow_first.ret_tx) v(xlow_first.xrx_core.ret)
 + v(xlow_first.xtx_series.body1) v(xlow_first.xtx_shunt.body1) v(xlow_first.xtx_shunt.body2)
-+ v(xlow_first.xtx_shunt.body3) v(xlow_first.xrx_series.body1) v(xlow_first.xrx_series.body2)
-+ v(xlow_first.xrx_series.body3) v(xlow_first.xrx_shunt.body1)
++ v(xlow_first.xtx_shunt.body3) v(xlow_first.rx_body1) v(xlow_first.rx_body2)
++ v(xlow_first.rx_body3) v(xlow_first.rx_body_shunt)
 
 .control
 set wr_singlescale
@@ -83,9 +83,9 @@ tran 0.1n 14.5u
 foreach order high_first low_first
   * GATE TO CHANNEL
   let {$order}_tx_1 = v(x{$order}.xtx_series.gate1) - (v(x{$order}.tx_i) + v(x{$order}.ant_i))/2
-  let {$order}_rx_1 = v(x{$order}.xrx_series.gate1) - (v(x{$order}.ant_i) + v(x{$order}.xrx_series.n1))/2
-  let {$order}_rx_2 = v(x{$order}.xrx_series.gate2) - (v(x{$order}.xrx_series.n1) + v(x{$order}.xrx_series.n2))/2
-  let {$order}_rx_3 = v(x{$order}.xrx_series.gate3) - (v(x{$order}.xrx_series.n2) + v(x{$order}.rx_i))/2
+  let {$order}_rx_1 = v(x{$order}.xrx_core.xseries_gate1) - (v(x{$order}.ant_i) + v(x{$order}.xrx_core.xseries_n1))/2
+  let {$order}_rx_2 = v(x{$order}.xrx_core.xseries_gate2) - (v(x{$order}.xrx_core.xseries_n1) + v(x{$order}.xrx_core.xseries_n2))/2
+  let {$order}_rx_3 = v(x{$order}.xrx_core.xseries_gate3) - (v(x{$order}.xrx_core.xseries_n2) + v(x{$order}.rx_i))/2
 
   * JUNCTIONS: BODY MINUS DRAIN OR SOURCE, NAMED AS IN stress_probes.ngs
   let j_txs_a = v(x{$order}.xtx_series.body1) - v(x{$order}.tx_i)
@@ -96,14 +96,14 @@ foreach order high_first low_first
   let j_txsh2_s = v(x{$order}.xtx_shunt.body2) - v(x{$order}.xtx_shunt.n2)
   let j_txsh3_d = v(x{$order}.xtx_shunt.body3) - v(x{$order}.xtx_shunt.n2)
   let j_txsh3_s = v(x{$order}.xtx_shunt.body3) - v(x{$order}.ret_tx)
-  let j_rxs1_d = v(x{$order}.xrx_series.body1) - v(x{$order}.ant_i)
-  let j_rxs1_s = v(x{$order}.xrx_series.body1) - v(x{$order}.xrx_series.n1)
-  let j_rxs2_d = v(x{$order}.xrx_series.body2) - v(x{$order}.xrx_series.n1)
-  let j_rxs2_s = v(x{$order}.xrx_series.body2) - v(x{$order}.xrx_series.n2)
-  let j_rxs3_d = v(x{$order}.xrx_series.body3) - v(x{$order}.xrx_series.n2)
-  let j_rxs3_s = v(x{$order}.xrx_series.body3) - v(x{$order}.rx_i)
-  let j_rxsh_d = v(x{$order}.xrx_shunt.body1) - v(x{$order}.rx_i)
-  let j_rxsh_s = v(x{$order}.xrx_shunt.body1) - v(x{$order}.ret_rx)
+  let j_rxs1_d = v(x{$order}.rx_body1) - v(x{$order}.ant_i)
+  let j_rxs1_s = v(x{$order}.rx_body1) - v(x{$order}.xrx_core.xseries_n1)
+  let j_rxs2_d = v(x{$order}.rx_body2) - v(x{$order}.xrx_core.xseries_n1)
+  let j_rxs2_s = v(x{$order}.rx_body2) - v(x{$order}.xrx_core.xseries_n2)
+  let j_rxs3_d = v(x{$order}.rx_body3) - v(x{$order}.xrx_core.xseries_n2)
+  let j_rxs3_s = v(x{$order}.rx_body3) - v(x{$order}.rx_i)
+  let j_rxsh_d = v(x{$order}.rx_body_shunt) - v(x{$order}.rx_i)
+  let j_rxsh_s = v(x{$order}.rx_body_shunt) - v(x{$order}.xrx_core.ret)
   let envelope = j_txs_a
   foreach junction txs_a txs_b txsh1_d txsh1_s txsh2_d txsh2_s txsh3_d txsh3_s
 + rxs1_d rxs1_s rxs2_d rxs2_s rxs3_d rxs3_s rxsh_d rxsh_s

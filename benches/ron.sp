@@ -3,7 +3,7 @@ Mikstak on-resistance of the TX series device (1.5 mm), per mm of width
 
 
 * ON, SOURCE AND DRAIN AT MID-SUPPLY, AS IN THE SWITCH
-xarm a b gate vddh 0 tx_series_arm
+xarm a b gate vddh 0 0 tx_series_arm
 vvddh vddh 0 {vdd}
 vgate gate 0 {vdd}
 va a 0 dc {vdd/2} ac 1

@@ -17,24 +17,30 @@ xseq CLK TXEN PD pgood tx_on rx_on bias_en boost VDDL VSS seq_bbm
 + SUB_RX_SHUNT
 
 * RF PORTS
-* bottom plates face the pads; each block carries its port's 4 kohm R_SD
+* bottom plates face the pads; each block carries its port's 4 kohm R_SD (the RX port's is
+* in the RX core)
 xblock_tx TX tx_i mid VSS dc_block
 xblock_ant ANT ant_i mid VSS dc_block
-xblock_rx RX rx_i mid VSS dc_block
 
 * ARMS
 xtx_series tx_i ant_i g_txs VDDH VSS SUB_TX_SERIES tx_series_arm
 xtx_shunt tx_i ret_tx g_txsh mid VDDH VSS SUB_TX_SHUNT1 SUB_TX_SHUNT2 SUB_TX_SHUNT3 tx_shunt_arm
-xrx_series ant_i rx_i g_rxs mid VDDH VSS SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SERIES3 rx_series_arm
-xrx_shunt rx_i ret_rx g_rxsh mid VDDH VSS SUB_RX_SHUNT rx_shunt_arm
+
+* THE RX CORE, DRAWN (layout/rx_core.tcl): RX series stack, RX shunt, the RX port's blocking
+* capacitor and the RX gate shifter; ant_i is its a, rx_i its b. Its tubs and bodies are ports,
+* and their junctions to the bodies and to the substrate pins sit here at the drawn areas.
+xrx_core ant_i rx_i RX g_rxs g_rxsh mid VDDH VDDL VSS RX_ON
++ rx_tub1 rx_tub2 rx_tub3 rx_tub_shunt rx_body1 rx_body2 rx_body3 rx_body_shunt rx_core
+xrx_tubs rx_tub1 rx_tub2 rx_tub3 rx_tub_shunt rx_body1 rx_body2 rx_body3 rx_body_shunt
++ SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SERIES3 SUB_RX_SHUNT rx_core_tubs
 
 * MID-SUPPLY BIAS
 xdivider VDDH en_hb boost_h boost_hb mid VSS mid_divider
 
 * GATE DRIVE
-* each series gate and its own shunt's gate come from one shifter as q and qb
+* each series gate and its own shunt's gate come from one shifter as q and qb (the RX one is
+* in the RX core)
 xshift_tx TX_ON g_txs g_txsh VDDH VDDL VSS level_shifter
-xshift_rx RX_ON g_rxs g_rxsh VDDH VDDL VSS level_shifter
 xshift_bias BIAS_EN bias_h en_hb VDDH VDDL VSS level_shifter
 xshift_boost BOOST boost_h boost_hb VDDH VDDL VSS level_shifter
 
@@ -44,14 +50,12 @@ xsupply VDDH VDDL VSS PGOOD supply_good
 * ESTIMATED WIRE LOADS
 * Routing estimates for the schematic view: about 0.1 fF/um of metal 3 to
 * substrate. The RF nodes' lengths follow the block floor plan; a drawn block
-* loses its lines here.
+* loses its lines here: rx_i and the RX gates are inside the drawn RX core, while
+* ant_i and mid keep theirs for the routes between the blocks.
 cw_tx_i tx_i VSS 60f
 cw_ant_i ant_i VSS 80f
-cw_rx_i rx_i VSS 60f
 cw_g_txs g_txs VSS 40f
 cw_g_txsh g_txsh VSS 30f
-cw_g_rxs g_rxs VSS 80f
-cw_g_rxsh g_rxsh VSS 40f
 cw_en_hb en_hb VSS 20f
 cw_mid mid VSS 150f
 .ends

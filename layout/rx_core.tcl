@@ -23,12 +23,13 @@ set block_nx 5           ;# blocking capacitor: 20 units, 36 pF
 set block_ny 4
 set return_nx 8          ;# shunt return capacitor: 40 units, 72 pF
 set return_ny 5
+set delay_cap 20         ;# the shifter's Cdelay on latch_set, 0.8 pF: holds qb's fall back
 
 # LEVEL SHIFTER (xschem/level_shifter.sch), a pfet over an nfet in each column:
 # name, W, L, drain, gate, source
 set shifter_p {
     Minput_p    2    0.5 inverted    in          vddl
-    Mkeep_set   0.42 1   latch_set   latch_reset vddh
+    Mkeep_set   0.42 2   latch_set   latch_reset vddh
     Mkeep_reset 0.42 1   latch_reset latch_set   vddh
     Mq_p        4    0.5 q           latch_reset vddh
     Mqb_p       4    0.5 qb          latch_set   vddh
@@ -121,6 +122,7 @@ set block_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $unit_cap l $unit_cap nx $block_nx ny $block_ny]
 set return_cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $unit_cap l $unit_cap nx $return_nx ny $return_ny]
+set delay_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $delay_cap l $delay_cap]
 
 foreach {cell w nf rows} [list $series_cell $series_w $series_nf $series_rows \
                               $shunt_cell $shunt_w $shunt_nf $shunt_rows] {
@@ -132,7 +134,7 @@ foreach {cell w nf rows} [list $series_cell $series_w $series_nf $series_rows \
     }
     set half($cell) [list $px $py]
 }
-foreach cell [list $float_cell $drain_cell $return_cell $comp1_cell $comp2_cell $block_cell $return_cap_cell] {
+foreach cell [list $float_cell $drain_cell $return_cell $comp1_cell $comp2_cell $block_cell $return_cap_cell $delay_cell] {
     set half($cell) [half_size $cell]
 }
 load rx_core
@@ -499,6 +501,23 @@ foreach {x net rail} [list $x_q q $g_y $x_qb qb $g_y] {
     via via2 [expr {$x - 0.16}] [expr {$track($net) - 0.16}] [expr {$x + 0.16}] [expr {$track($net) + 0.16}]
     rect metal2 [expr {$x - 0.4}] [expr {$track($net) - 0.21}] [expr {$x + 0.4}] [expr {$rail - $rail_w / 2.0}]
 }
+# Cdelay right of the shifter, its centre on the latch_set track: the track on to a via3, metal4
+# over to the top plate; the bottom plate down in metal3 to a via stack on a vss strip in metal1
+lassign $half($delay_cell) dhx dhy
+set x_d3 [expr {$x_qb + 1.5}]
+set y_ls $track(latch_set)
+set x_dc [expr {$x_d3 + 3 + $dhx}]
+rect metal3 [expr {$x_qb + 0.4}] [expr {$y_ls - 0.25}] [expr {$x_d3 + 0.35}] [expr {$y_ls + 0.25}]
+via via3 [expr {$x_d3 - 0.2}] [expr {$y_ls - 0.2}] [expr {$x_d3 + 0.2}] [expr {$y_ls + 0.2}]
+place $delay_cell Cdelay $x_dc $y_ls
+rect metal4 [expr {$x_d3 - 0.3}] [expr {$y_ls - 0.3}] $x_dc [expr {$y_ls + 0.3}]
+set y_dv [expr {min($y_ls - $dhy, $y_nb) - 2}]
+rect metal3 [expr {$x_dc - 0.7}] [expr {$y_dv - 0.5}] [expr {$x_dc + 0.7}] [expr {$y_ls - $dhy + 0.5}]
+via via2 [expr {$x_dc - 0.6}] [expr {$y_dv - 0.4}] [expr {$x_dc + 0.6}] [expr {$y_dv + 0.4}]
+via via1 [expr {$x_dc - 0.6}] [expr {$y_dv - 0.4}] [expr {$x_dc + 0.6}] [expr {$y_dv + 0.4}]
+rect metal1 [expr {$x_vss - 0.5}] [expr {$y_dv - 0.5}] [expr {$x_dc + 0.7}] [expr {$y_dv + 0.5}]
+rect metal1 [expr {$x_vss - 0.5}] [expr {$y_dv - 0.5}] [expr {$x_vss + 0.5}] $y_nb
+
 port_label rx_on metal3 [expr {$x_q - 0.5}] [expr {$track(in) - 0.25}] [expr {$x_q + 0.5}] [expr {$track(in) + 0.25}]
 port_label vddl metal3 [expr {$x_q - 0.5}] [expr {$track(vddl) - 0.25}] [expr {$x_q + 0.5}] [expr {$track(vddl) + 0.25}]
 

@@ -10,36 +10,35 @@ T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -8
 T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 -85 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 105 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
-T {tub area and perimeter of the drawn deep n-well} 420 30 0 0 0.25 0.25 {}
+T {tub and body are ports: their junctions sit in the level above} 420 30 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
 T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 215 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 405 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 405 0 0 0.25 0.25 {}
-T {tub area and perimeter of the drawn deep n-well} 420 330 0 0 0.25 0.25 {}
+T {tub and body are ports: their junctions sit in the level above} 420 330 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 165 0 0 0.25 0.25 {}
 T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 515 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 705 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 705 0 0 0.25 0.25 {}
-T {tub area and perimeter of the drawn deep n-well} 420 630 0 0 0.25 0.25 {}
+T {tub and body are ports: their junctions sit in the level above} 420 630 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 465 0 0 0.25 0.25 {}
 T {21 kohm: sets the node to mid, floats it at RF} -340 240 0 0 0.25 0.25 {}
 T {21 kohm: sets the node to mid, floats it at RF} -340 540 0 0 0.25 0.25 {}
 T {16x16 um: Ccomp graded, off-state Vds share 0.97 to 1.02} -940 120 0 0 0.25 0.25 {}
 T {met3 plate (c1) toward the outer node} -940 145 0 0 0.25 0.25 {}
 T {9x9 um: second step of the grading} -940 420 0 0 0.25 0.25 {}
-T {sub1: substrate under this tub, a pin of its own} 660 15 0 0 0.25 0.25 {}
-T {one substrate pin a tub: each tub's return to vss sets the stack's share} 660 40 0 0 0.25 0.25 {}
-T {sub2: substrate under this tub, a pin of its own} 660 315 0 0 0.25 0.25 {}
-T {sub3: substrate under this tub, a pin of its own} 660 615 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -940 -340 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -940 -310 0 0 {name=p2 lab=b}
 C {devices/iopin.sym} -940 -280 0 0 {name=p3 lab=g}
 C {devices/iopin.sym} -940 -250 0 0 {name=p4 lab=mid}
 C {devices/iopin.sym} -940 -220 0 0 {name=p5 lab=vddh}
 C {devices/iopin.sym} -940 -190 0 0 {name=p6 lab=vss}
-C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=sub1}
-C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=sub2}
-C {devices/iopin.sym} -940 -100 0 0 {name=p9 lab=sub3}
+C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=tub1}
+C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=tub2}
+C {devices/iopin.sym} -940 -100 0 0 {name=p9 lab=tub3}
+C {devices/iopin.sym} -940 -70 0 0 {name=p10 lab=body1}
+C {devices/iopin.sym} -940 -40 0 0 {name=p11 lab=body2}
+C {devices/iopin.sym} -940 -10 0 0 {name=p12 lab=body3}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
 W=2496
@@ -84,19 +83,7 @@ N 240 70 240 90 {}
 C {devices/lab_pin.sym} 240 90 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 40 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 240 0 400 0 {}
-C {sky130_fd_pr/diode.sym} 400 -30 0 0 {name=Dbody1
-model=model__parasitic__diode_pw2dn
-area=4059
-perim=255
-spiceprefix=X}
-C {sky130_fd_pr/diode.sym} 640 -30 0 0 {name=Dsubstrate1
-model=model__parasitic__diode_ps2dn
-area=4585
-perim=271
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l8 sig_type=std_logic lab=sub1}
 N 400 -60 520 -60 {}
-N 520 -60 640 -60 {}
 C {devices/lab_wire.sym} 520 -60 0 0 {name=l9 sig_type=std_logic lab=tub1}
 N 400 -90 400 -60 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -120 0 0 {name=Rwell1
@@ -151,19 +138,7 @@ N 240 370 240 390 {}
 C {devices/lab_pin.sym} 240 390 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 340 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 240 300 400 300 {}
-C {sky130_fd_pr/diode.sym} 400 270 0 0 {name=Dbody2
-model=model__parasitic__diode_pw2dn
-area=4059
-perim=255
-spiceprefix=X}
-C {sky130_fd_pr/diode.sym} 640 270 0 0 {name=Dsubstrate2
-model=model__parasitic__diode_ps2dn
-area=4585
-perim=271
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 300 0 0 {name=l18 sig_type=std_logic lab=sub2}
 N 400 240 520 240 {}
-N 520 240 640 240 {}
 C {devices/lab_wire.sym} 520 240 0 0 {name=l19 sig_type=std_logic lab=tub2}
 N 400 210 400 240 {}
 C {sky130_fd_pr/res_high_po.sym} 400 180 0 0 {name=Rwell2
@@ -220,19 +195,7 @@ N 240 670 240 690 {}
 C {devices/lab_pin.sym} 240 690 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 640 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 240 600 400 600 {}
-C {sky130_fd_pr/diode.sym} 400 570 0 0 {name=Dbody3
-model=model__parasitic__diode_pw2dn
-area=4059
-perim=255
-spiceprefix=X}
-C {sky130_fd_pr/diode.sym} 640 570 0 0 {name=Dsubstrate3
-model=model__parasitic__diode_ps2dn
-area=4585
-perim=271
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 600 0 0 {name=l29 sig_type=std_logic lab=sub3}
 N 400 540 520 540 {}
-N 520 540 640 540 {}
 C {devices/lab_wire.sym} 520 540 0 0 {name=l30 sig_type=std_logic lab=tub3}
 N 400 510 400 540 {}
 C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=Rwell3

@@ -10,19 +10,19 @@ T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -8
 T {1.5 mm: Ron about 7 ohm at ss 85 C} 40 -85 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 120 when off)} -330 105 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
-T {tub area and perimeter of the drawn deep n-well} 420 30 0 0 0.25 0.25 {}
+T {tub and body are ports: their junctions sit in the level above} 420 30 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
 T {4.3 kohm: ret charge drains in 320 ns} -340 280 0 0 0.25 0.25 {}
 T {72 pF: 2.4 ohm at 915 MHz} -740 280 0 0 0.25 0.25 {}
 T {met3 plate (c1) on vss} -740 305 0 0 0.25 0.25 {}
-T {sub1: substrate under this tub, a pin of its own} 660 15 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -940 -340 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -940 -310 0 0 {name=p2 lab=ret}
 C {devices/iopin.sym} -940 -280 0 0 {name=p3 lab=g}
 C {devices/iopin.sym} -940 -250 0 0 {name=p4 lab=mid}
 C {devices/iopin.sym} -940 -220 0 0 {name=p5 lab=vddh}
 C {devices/iopin.sym} -940 -190 0 0 {name=p6 lab=vss}
-C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=sub1}
+C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=tub1}
+C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=body1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
 W=1500
@@ -67,19 +67,7 @@ N 240 70 240 90 {}
 C {devices/lab_pin.sym} 240 90 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 40 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 240 0 400 0 {}
-C {sky130_fd_pr/diode.sym} 400 -30 0 0 {name=Dbody1
-model=model__parasitic__diode_pw2dn
-area=2500
-perim=201
-spiceprefix=X}
-C {sky130_fd_pr/diode.sym} 640 -30 0 0 {name=Dsubstrate1
-model=model__parasitic__diode_ps2dn
-area=2920
-perim=217
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l8 sig_type=std_logic lab=sub1}
 N 400 -60 520 -60 {}
-N 520 -60 640 -60 {}
 C {devices/lab_wire.sym} 520 -60 0 0 {name=l9 sig_type=std_logic lab=tub1}
 N 400 -90 400 -60 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -120 0 0 {name=Rwell1

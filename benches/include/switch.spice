@@ -21,12 +21,14 @@ xdut tx rx ant tx_on rx_on bias_en boost pgood vddh vddl 0
 * tub's edge, rsq/(8 pi) as for a uniformly fed disc, then crosses the 3 um to
 * the ring on four sides, rsq*3/(4 a).
 .param subnet=0 subscale=1 rsq={29.5k*50/200} spread={rsq/(8*3.1416)} dring=3
-* sides: square roots of the tubs' ps2dn areas
-.param side_tx_series=54.0 side_tx_shunt=37.6 side_rx_series=67.7 side_rx_shunt=54.0
+* TX tubs, not drawn: sides the square roots of their junction areas, rings 3 um out.
+* RX tubs, drawn (layout/rx_core.tcl): the mean of each deep n-well's sides (stack 48.32 x
+* 59.29 um, shunt 46.74 x 39.11 um), and their tap strips 4 um out, in the middle of the gap
+.param side_tx_series=54.0 side_tx_shunt=37.6 side_rx_series=53.8 side_rx_shunt=42.9 dring_rx=4
 .param ring_tx_series={subscale*(spread + rsq*dring/(4*side_tx_series))}
 .param ring_tx_shunt={subscale*(spread + rsq*dring/(4*side_tx_shunt))}
-.param ring_rx_series={subscale*(spread + rsq*dring/(4*side_rx_series))}
-.param ring_rx_shunt={subscale*(spread + rsq*dring/(4*side_rx_shunt))}
+.param ring_rx_series={subscale*(spread + rsq*dring_rx/(4*side_rx_series))}
+.param ring_rx_shunt={subscale*(spread + rsq*dring_rx/(4*side_rx_shunt))}
 rring_tx_series sub_tx_series 0 {1m + subnet*ring_tx_series}
 rring_tx_shunt1 sub_tx_shunt1 0 {1m + subnet*ring_tx_shunt}
 rring_tx_shunt2 sub_tx_shunt2 0 {1m + subnet*ring_tx_shunt}

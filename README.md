@@ -64,13 +64,15 @@ P1dB is the sweep's top: at 26 dBm the gain has dropped only 0.05 to 0.19 dB, an
 Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
-make        # Python environment, netlists, the sequencer, then each bench at tt on the stand-in
-make test   # the post-script tests, the stand-in's run, then the whole sign-off (what CI runs)
+make        # Python environment, netlists, the RX core's layout and extraction, the sequencer,
+            # then each bench at tt on the stand-in
+make test   # the post-script tests, the RX core's own run (DRC, LVS, extraction), the stand-in's
+            # run, then the whole sign-off (what CI runs)
 ```
 
 Both build their own Python environment in `build/venv` from `requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib, pytest), with its caches in `build/`, so an empty HOME serves. `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic and KLayout (for the layout targets) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic, netgen and KLayout (the RX core's layout, DRC, LVS and extraction) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
 
 Other targets, outside CI:
 
@@ -78,7 +80,7 @@ Other targets, outside CI:
 |---|---|
 | `make rs-check` | sp_tx and sp_rx at tt with the stand-in's junctions at rs = 0 and at the library's value |
 | `make crossings` | block benches and S-parameters at the crossings of the specification's ranges |
-| `make layout`, `make layout-drc`, `make layout-png` | the RX core in Magic, its DRC in Magic and KLayout, its picture |
+| `make layout`, `make extract`, `make layout-png` | the RX core in Magic; its extraction as the benches simulate it; its picture |
 
 ## Two configurations
 
@@ -90,9 +92,10 @@ The sign-off, `signoff/mikstak.toml`, simulates the kit's combined models. Those
 |---|---|
 | `xschem/` | leaf cells, the sources of the netlists (`make netlist`) |
 | `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic) |
+| `ip/rx_core_tubs.spice` | the drawn RX core's tub junctions, in the level above the core |
 | `rtl/seq_bbm.sv`, `logic/` | the sequencer and its synthesis (`make seq`) |
-| `layout/` | the RX core drawn in Magic Tcl |
+| `layout/` | the RX core drawn in Magic Tcl (`make layout`), its picture's script |
 | `benches/` | whole-switch benches, block benches, post scripts |
-| `scripts/` | the sequencer's transistor netlist and nodesets, the stand-in's junction copies |
-| `signoff/` | the two configurations, their shared benches, the locked limits, the pending list |
+| `scripts/` | the sequencer's transistor netlist and nodesets, the stand-in's junction copies, the RX core's extraction as simulated |
+| `signoff/` | the two configurations, their shared benches, the RX core's analog configuration, the locked limits, the pending list |
 | `doc/` | design notes, the review table, the design review record, the layout picture |
