@@ -7,7 +7,10 @@ each tub's and body's well capacitance as a linear capacitor, tub to vss (the de
 the substrate) and body to tub (the p-well in its tub). The level above (ip/rx_core_tubs.spice)
 places both junctions at the drawn area and perimeter, in the schematic and the extracted view
 alike, and the tub's on its own substrate pin. Those capacitors are removed here; each must be
-found once, or the extraction has changed and this script stops.
+found once, or the extraction has changed and this script stops. LVS cannot see a tub's own
+contact, since no device is extracted on a tub: a tub cut off from its port still matches. So
+the script also stops on any net that only capacitors touch, which is what such a tub, or any
+wire left unconnected, becomes.
 
 Fingers: Magic gives each finger as a transistor, 1,143 for the core, which makes every
 transient run several times slower. Fingers with the same model, length, gate, bulk and pair of
@@ -58,6 +61,21 @@ def well_caps(lines):
     return kept, [v[0] for v in found.values()]
 
 
+def floating_nets(lines):
+    """nets that no device terminal touches, only capacitors"""
+    device_nets, cap_nets = set(), set()
+    for line in lines:
+        f = line.split()
+        if not f or f[0][0] not in "cCxX":
+            continue
+        if f[0][0] in "cC":
+            cap_nets.update(f[1:3])
+        else:
+            nodes = [x for x in f[1:] if "=" not in x][:-1]
+            device_nets.update(nodes)
+    return sorted(cap_nets - device_nets)
+
+
 def merged_fingers(lines):
     """the lines with each group of parallel transistors as one instance"""
     groups = {}
@@ -103,6 +121,9 @@ def main():
     args = ap.parse_args()
 
     lines = joined(open(args.netlist).read().splitlines())
+    floating = floating_nets(lines)
+    if floating:
+        sys.exit("rx_core_extraction: nets with no device, only capacitors: " + ", ".join(floating))
     lines, removed = well_caps(lines)
     lines, fingers, devices = merged_fingers(lines)
     total = sum(float(r.split()[3]) for r in removed)

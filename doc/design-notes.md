@@ -60,6 +60,37 @@ We kept the kit's models in the sign-off and added `signoff/standin.toml`, which
 
 Any physical series resistance gives the same small-signal figures within 0.001 dB. The sign-off's figures differ through rounding in the solve, not through the junction's physics.
 
+## The RX core, drawn and extracted
+
+`layout/rx_core.tcl` draws the RX core (cell `rx_core`, `xschem/rx_core.sch`: the RX series stack, the RX shunt, the RX port's blocking capacitor with its R_SD, and the RX gate shifter) with Magic's own SKY130 generators: 690 x 216 um. `signoff/rx_core.toml` runs Magic's and KLayout's DRC, netgen's LVS and the extraction on it, with one row of its own (the stack's on-resistance at 915 MHz, the architecture's 14 ohm budget): 7.72 ohm at tt and 13.58 ohm at ss_hot (`signoff sim signoff/rx_core.toml core_ron`, 2026-12-23 12:1x UTC). Every binding row of both switch configurations simulates the extracted core; its tubs and bodies are ports, and their junctions sit in `ip/rx_core_tubs.spice` at the drawn areas (stack tubs 48.32 x 59.29 um of deep n-well, 2864.9 um^2 and 215.2 um; p-well 2647.5 um^2 and 207.0 um; shunt tub 46.74 x 39.11 um, 1828.0 um^2 and 171.7 um; p-well 1655.4 um^2 and 163.5 um). The drawn tubs are 30 to 37 % smaller than the schematic's earlier estimates (4585 and 2920 um^2), because the devices are drawn as two halves of close rows. The substrate network's RX resistances now follow the drawn floor plan: the stack's tubs face over 59.29 um 8 um apart (1.0 kohm), the shunt's 39.11 um side lies 200 um from the stack (38 kohm), and the tap strips are 4 um from each deep n-well.
+
+### Failures and fixes
+
+- **The drawn shifter was out of date.** The layout still had the keeper at L 1 um and no Cdelay after both were changed in the schematic. LVS reported the missing capacitor and the unmatched latch_set net; the keeper is now L 2 um and a 20 um Cdelay sits right of the shifter, its top plate on latch_set.
+- **xschem stopped with exit code 10 on the shifter.** With symbols beside the schematics (`xschem/xschemrc` adds the folder to the kit's search path), the shifter's symbol gave its pins as inout while the schematic has in and out pins. The symbol's pins now carry the schematic's directions. The Makefile also stops when a netlist says a symbol's schematic is missing.
+- **The well capacitances were counted twice.** Magic gives each tub's deep n-well to the substrate (367 fF a stack tub, 239 fF the shunt's) and each body's p-well to its tub (326 and 206 fF) as linear capacitors, 2.52 pF in all, while the level above places the junctions that carry them. `scripts/rx_core_extraction.py` removes exactly those eight capacitors, and stops if any is not found once; the rest, 8.62 pF of the extraction's 11.15 pF, stays as extracted. Their tub-to-substrate part would also have sat on VSS instead of the substrate pins.
+- **The extracted core made the transient benches time out.** Magic gives each finger as a transistor (1,150 in the core). stress and deadtime did not finish within their 3 minutes at tt. The script merges parallel fingers into one device each (widths, areas and perimeters summed, nf the finger count), as ext2spice's own merge does: 18 devices, and both benches finish (stress 1.070 share, deadtime 33.1 ns at tt). Merged and unmerged give RX loss 1.3642 and 1.3559 dB at tt.
+- **Probes of the stack's inner nodes changed names.** The extracted netlist is flat (xseries/n1 becomes xseries_n1), and signoff does not translate schematic-style probes, so the benches probe `xrx_core.xseries_n1` and the like, and the bodies at the level above (`rx_body1`). The schematic view's figures below come from the same decks with those probes written hierarchically for the run.
+- **LVS cannot see a tub's own contact.** Magic extracts no device on a tub. With the tub ring's contact left out of the script (in a scratch copy, 13:15 UTC), LVS still matched, and the first cut of the extraction script went on too, because small wiring capacitors between the tub port and vss remained. The script now also stops on any net that only capacitors touch: there it named the four cut-off deep n-wells (`well_n24_16_n29_645_dw` and three more).
+
+### Extracted against schematic
+
+Stand-in configuration at tt, 2026-12-23 (12:15 to 12:52 UTC): `signoff sim signoff/standin.toml BENCH --corner tt` on the extraction, and the same with `--schematic`.
+
+| figure | schematic | extracted | why they differ |
+|---|---|---|---|
+| RX loss (dB) | 1.125 | 1.364 | about 0.67 pF more on the RX path: b to the shunt's return (241 fF, the shunt's finger wiring) and to its gate (84 fF), b to the substrate (58 fF) and the blocking capacitor's bottom plate, on the RX pad, to the substrate (289 fF). The RX return loss falls from 12.6 to 9.7 dB. |
+| RX loss at ss_hot (dB) | 1.586 | 1.827 | as above; 0.17 dB below the 2.0 dB limit |
+| isolation (dB) | 48.15 | 42.56 | each off stack device has about 0.4 pF more across it (a to n1 423 fF, n1 to n2 407 fF, n2 to b 399 fF): the interleaved finger metal and the source and drain buses over the fingers, which the device model does not carry. The off stack's coupling roughly doubles. |
+| TX loss (dB) | 0.707 | 0.760 | the off RX stack loads ANT through the same capacitance |
+| RX stack share, devices 1 to 3 | 0.932, 1.008, 1.061 | 0.979, 1.004, 1.017 | the added capacitance is equal across the three devices and dilutes the tubs' unbalance |
+| stack_share (worst device of any stack) | 1.069 | 1.070 | set by the TX shunt stack, which is not drawn |
+| junction margin, vj_fwd_v (V) | -0.770 | -0.775 | reverse in both; the RX core is not the worst junction |
+| mismatch, vdg share 3 sigma of 10 samples | 1.029 | 1.063 | the extracted core's equal inter-device capacitance moves the mean; the spread is 0.0001 to 0.0002 in both |
+
+The dead time fell with the extracted core from 48.0 to 33.1 ns at tt and to 16.6 ns at ss_hot (20.96 ns at ss_cold; limit 10 ns). The tight edges are RX to TX: the last RX device's gate-to-channel falls through 0 V 21 to 25 ns before the TX device's rises at ss_cold, while the TX to RX edges keep about 150 ns. Each RX gate carries about 0.33 pF more in the extraction (to a or its drain 143 fF, to its source 132 fF, to the body 55 fF) behind its 31 kohm gate resistor, about 10 ns more on each turn-off.
+
+
 ## Crossings
 
 `make crossings` (outside CI) runs the block benches and the two S-parameter benches at the crossings that the five sign-off corners leave out, slow transistors with low passives (ss_cold_rc_low) and fast transistors with high passives (ff_hot_rc_high), and again at ss_cold, ff_hot and tt. Every block bench passed its own limits there (run of 2026-12-23, 08:17 UTC, on the design of CI's run, tub junctions as in the stand-in):
