@@ -71,7 +71,7 @@ Any physical series resistance gives the same small-signal figures within 0.001 
 - **The well capacitances were counted twice.** Magic gives each tub's deep n-well to the substrate (367 fF a stack tub, 239 fF the shunt's) and each body's p-well to its tub (326 and 206 fF) as linear capacitors, 2.52 pF in all, while the level above places the junctions that carry them. `scripts/rx_core_extraction.py` removes exactly those eight capacitors, and stops if any is not found once; the rest, 8.62 pF of the extraction's 11.15 pF, stays as extracted. Their tub-to-substrate part would also have sat on VSS instead of the substrate pins.
 - **The extracted core made the transient benches time out.** Magic gives each finger as a transistor (1,150 in the core). stress and deadtime did not finish within their 3 minutes at tt. The script merges parallel fingers into one device each (widths, areas and perimeters summed, nf the finger count), as ext2spice's own merge does: 18 devices, and both benches finish (stress 1.070 share, deadtime 33.1 ns at tt). Merged and unmerged give RX loss 1.3642 and 1.3559 dB at tt.
 - **Probes of the stack's inner nodes changed names.** The extracted netlist is flat (xseries/n1 becomes xseries_n1), and signoff does not translate schematic-style probes, so the benches probe `xrx_core.xseries_n1` and the like, and the bodies at the level above (`rx_body1`). The schematic view's figures below come from the same decks with those probes written hierarchically for the run.
-- **LVS cannot see a tub's own contact.** Magic extracts no device on a tub. With the tub ring's contact left out of the script (in a scratch copy, 13:15 UTC), LVS still matched, and the first cut of the extraction script went on too, because small wiring capacitors between the tub port and vss remained. The script now also stops on any net that only capacitors touch: there it named the four cut-off deep n-wells (`well_n24_16_n29_645_dw` and three more).
+- **LVS cannot see a tub's own contact.** Magic extracts no device on a tub. With the tub ring's contact left out of the script (in a scratch copy, about 13:00 UTC), LVS still matched, and the first cut of the extraction script went on too, because small wiring capacitors between the tub port and vss remained. The script now also stops on any net that only capacitors touch: there it named the four cut-off deep n-wells (`well_n24_16_n29_645_dw` and three more).
 
 ### Extracted against schematic
 

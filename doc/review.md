@@ -22,7 +22,7 @@ Each finding of the reviews, where the project tests it, and its figure. Unless 
 | V2 boost current unbounded outside WAKE | not built | hand estimate 0.8 to 1.4 mA | open (`signoff/pending`) |
 | L1 drawn shifter out of date with its schematic | `signoff run signoff/rx_core.toml` (LVS) | the missing Cdelay and the keeper's L 1 um found; after the fix, LVS matches | met |
 | L2 Magic's well capacitances beside the level above's junctions | `scripts/rx_core_extraction.py` in `make extract` | 8 capacitors, 2.52 pF, removed; 8.62 of 11.15 pF kept | met |
-| L3 LVS blind to a tub's contact | `scripts/rx_core_extraction.py` stops on nets that only capacitors touch | with the tub contact left out (scratch copy, 13:15 UTC) LVS matched and the script stopped on the four cut-off wells | met |
+| L3 LVS blind to a tub's contact | `scripts/rx_core_extraction.py` stops on nets that only capacitors touch | with the tub contact left out (scratch copy, about 13:00 UTC) LVS matched and the script stopped on the four cut-off wells | met |
 | L4 extracted core against its schematic | `sp_rx`, `sp_tx`, `stress`, `mismatch`, `deadtime`, schematic and extracted at tt (`doc/design-notes.md`) | RX loss 1.125 to 1.364 dB (1.827 at ss_hot, limit 2.0); isolation 48.15 to 42.56 dB; dead time 48.0 to 33.1 ns (16.6 at ss_hot, limit 10) | rows met; the RX loss and dead time margins are smaller |
 | L5 stack matching | layout: three identical units in one orientation, each Ccomp above its own device, tap strips on both sides of every tub; unit 3 has no capacitor above it (the schematic has two) and the blocking capacitor 18 um from its tub, to its right | extracted RX stack shares 0.979, 1.004, 1.017 at tt | met |
 | L6 planted layout fault | `tests/faults/rwell_via_left_out.patch`, a [[fault]] of `signoff/rx_core.toml` | LVS fails with Rwell's lower end cut from VDDH | caught |
