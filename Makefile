@@ -15,11 +15,12 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 CELLS := tx_series_arm tx_shunt_arm rx_series_arm rx_shunt_arm dc_block \
-         mid_divider level_shifter supply_good
+         mid_divider level_shifter level_shifter_bias supply_good
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/seq_bbm.spice
 JUNCTIONS := build/standin/standin_diode_pw2dn.spice build/standin/standin_diode_ps2dn.spice
 STANDIN := $(JUNCTIONS) $(NETLISTS:build/netlist/%=build/standin/%)
-BENCHES := sp_tx sp_rx p1db harm stress deadtime settle powerup power mismatch seq_sim
+BENCHES := sp_tx sp_rx p1db harm stress deadtime settle powerup power mismatch seq_sim \
+           boost_pd boost_brownout boost_hold
 
 .PHONY: all venv netlist standin bench test clean layout layout-drc layout-png
 all: netlist standin bench
@@ -82,7 +83,7 @@ rs-check: netlist standin venv
 CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ss_cold ff_hot tt
 .PHONY: crossings
 crossings: netlist standin venv
-	@status=0; for b in level_shifter mid_divider supply_good sp_tx sp_rx; do for c in $(CROSSING_CORNERS); do \
+	@status=0; for b in level_shifter level_shifter_bias mid_divider supply_good sp_tx sp_rx; do for c in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/blocks/crossings.toml $$b --corner $$c || status=1; done; done; exit $$status
 
 # RX CORE LAYOUT (Magic in batch; GDS and .mag in build/layout, never committed)

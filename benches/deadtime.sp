@@ -11,7 +11,7 @@ Mikstak dead time between the series arms at the switch: power-up, TXEN and PD e
 .include ip/mikstak.spice
 .include benches/include/switch.spice
 .include benches/include/seq_cosim.spice
-xseq clk txen pd pgood tx_on rx_on bias_en boost vddl 0 seq_bbm_cosim
+xseq clk txen pd pgood present tx_on rx_on bias_en boost vddl 0 seq_bbm_cosim
 vclk clk_drive 0 pulse(0 {vlogic} 7n 1n 1n 14.625n 31.25n)
 rclk clk_drive clk 50
 rtxen txen_drive txen 50

@@ -13,14 +13,14 @@ Mikstak power-up in both supply orders with PD low and 18 dBm into TX
 .include benches/include/seq_cosim_pair.spice
 
 xhigh_first tx_high_first rx_high_first ant_high_first tx_on_high_first rx_on_high_first
-+ bias_en_high_first boost_high_first pgood_high_first vddh_high_first vddl_high_first 0
++ bias_en_high_first boost_high_first pgood_high_first present_high_first vddh_high_first vddl_high_first 0
 + 0 0 0 0 0 0 0 0
 + mikstak_switch
 xlow_first tx_low_first rx_low_first ant_low_first tx_on_low_first rx_on_low_first
-+ bias_en_low_first boost_low_first pgood_low_first vddh_low_first vddl_low_first 0
++ bias_en_low_first boost_low_first pgood_low_first present_low_first vddh_low_first vddl_low_first 0
 + 0 0 0 0 0 0 0 0
 + mikstak_switch
-xseq clk txen pd pgood_high_first pgood_low_first
+xseq clk txen pd pgood_high_first pgood_low_first present_high_first present_low_first
 + tx_on_high_first rx_on_high_first bias_en_high_first boost_high_first
 + tx_on_low_first rx_on_low_first bias_en_low_first boost_low_first
 + vddl_high_first vddl_low_first 0 seq_bbm_cosim_pair

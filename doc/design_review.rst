@@ -207,21 +207,43 @@ nothing was simulated for it.
        mid 1.50 to 0.74 V and tx_i 1.50 to 0.88 V at ss_hot, about 0.46 V of
        forward bias at 18 dBm against 0.3 V.
      - Medium
-     - Not yet made: the bias and boost shifters without the held-back qb,
-       or the boost nfet driven so that it follows the pfet.
-     - Not built: a whole-switch run at ss_hot with 18 dBm across a 1 us PD
-       pulse and across a VDDH dip below supply-good's trip
-       (``signoff/pending``)
+     - Made. The bias and boost shifters are a new leaf cell,
+       ``level_shifter_bias`` (``level_shifter`` without Cdelay, both
+       keepers L 1: qb falls 2.6 ns after its input at tt, against 87 ns),
+       and inside ``mid_divider`` the boost nfets are driven from boost_hb
+       through a skewed inverter (threshold near 1 V against the pfets'
+       VDDH - abs(Vtp)), so they turn on after the pfets and off before them.
+       ``level_shifter`` is unchanged.
+     - ``boost_pd`` and ``boost_brownout`` (stand-in, 2026-12-23). Across a
+       1 us PD pulse at ss_hot, mid's dip after the boost turns on went from
+       0.554 V (design before the fix, 12:45 UTC) to 0.008 V (12:42 UTC), and
+       the worst junction from +0.065 to -0.015 V; at tt 0.577 to 0.009 V.
+       Across a VDDH dip to 1.8 V at ss_hot, mid fell 0.255 V below VDDH/2
+       before the fix and now stays 0.096 V above it (12:49 UTC). The
+       brown-out's junction figure, 0.547 V before and 0.556 V after, comes
+       from the arms turning off at VDDH 1.8 V under 18 dBm, not from the
+       boost (still open, ``signoff/pending``).
    * - V2
      - The boost leg has no time limit outside WAKE. In a brown-out between
        the shifters' working level and supply-good's trip, or with PD low and
        no clock yet (bias_q has no power-on clear), it can draw 0.8 to 1.4 mA
        for as long as that lasts.
      - Low
-     - Not yet made: boost qualified by supply-good's supplies-present signal
-       and bias_q cleared by it.
-     - Not built: a seq_sim case with CLK held low after power-up, and a run
-       with VDDH held at 2.2 V (``signoff/pending``)
+     - Made. supply-good gives a second output, present: both supplies
+       where the logic and shifters work (VDDH about 0.73 V at tt, VDDL
+       0.95 V), without the hold. It clears bias_q and the boost's bound, so
+       nothing turns on before a clock. In reset (state PD) the boost stops
+       after 128 clocks (4 us, supply-good's longest hold and the
+       synchroniser); WAKE bounds it after that. present at supply-good's
+       trip was tried first: it left the boost too little time before the
+       tone at power-up (startup_junction 0.524 V at ss_cold).
+     - ``seq_sim``: the case with CLK held low after power-up (20 failures a
+       view before the fix: bias and boost unknown; 0 after) and a held
+       brown-out with the clock running (boost off after 128 clocks).
+       ``boost_hold`` with VDDH at 2.2 V, 12 to 13 us: 772 uA at tt before,
+       8.7 uA after (7.6 to 10.1 uA at the five corners, 12:54 UTC).
+       ``powerup`` after the change: startup_junction 0.269 V at ss_cold and
+       0.145 V at tt, overlap 0 (12:33 to 12:41 UTC).
 
 Checked and found sound by hand: the logic's transitions, dead time (25 to
 35 ns estimated at the slow corner against 10 ns), RX settling (about 730 ns

@@ -3,16 +3,16 @@
 * THE IP: ANALOG SWITCH AND ITS SEQUENCER
 .subckt mikstak TX RX ANT TXEN PD CLK VDDH VDDL VSS
 * the tubs' substrate pins on VSS
-xswitch TX RX ANT tx_on rx_on bias_en boost pgood VDDH VDDL VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xswitch TX RX ANT tx_on rx_on bias_en boost pgood present VDDH VDDL VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + mikstak_switch
-xseq CLK TXEN PD pgood tx_on rx_on bias_en boost VDDL VSS seq_bbm
+xseq CLK TXEN PD pgood present tx_on rx_on bias_en boost VDDL VSS seq_bbm
 .ends
 
 * THE ANALOG SWITCH
 * Everything but the logic: arms, DC blocks, bias, gate drive and supply-good.
 * SUB_*: the substrate under each tub (the anode of its junction to the
 * substrate), one pin a tub, for a substrate network in the level above
-.subckt mikstak_switch TX RX ANT TX_ON RX_ON BIAS_EN BOOST PGOOD VDDH VDDL VSS
+.subckt mikstak_switch TX RX ANT TX_ON RX_ON BIAS_EN BOOST PGOOD PRESENT VDDH VDDL VSS
 + SUB_TX_SERIES SUB_TX_SHUNT1 SUB_TX_SHUNT2 SUB_TX_SHUNT3 SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SERIES3
 + SUB_RX_SHUNT
 
@@ -29,17 +29,21 @@ xrx_series ant_i rx_i g_rxs mid VDDH VSS SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SE
 xrx_shunt rx_i ret_rx g_rxsh mid VDDH VSS SUB_RX_SHUNT rx_shunt_arm
 
 * MID-SUPPLY BIAS
-xdivider VDDH en_hb boost_h boost_hb mid VSS mid_divider
+* the boost leg's nfets follow its pfets inside the divider (boost_hb only)
+xdivider VDDH en_hb boost_hb mid VSS mid_divider
 
 * GATE DRIVE
 * each series gate and its own shunt's gate come from one shifter as q and qb
 xshift_tx TX_ON g_txs g_txsh VDDH VDDL VSS level_shifter
 xshift_rx RX_ON g_rxs g_rxsh VDDH VDDL VSS level_shifter
-xshift_bias BIAS_EN bias_h en_hb VDDH VDDL VSS level_shifter
-xshift_boost BOOST boost_h boost_hb VDDH VDDL VSS level_shifter
+* the bias and boost shifters without the held-back qb: the divider's enable
+* and the boost leg turn on at once (q unused)
+xshift_bias BIAS_EN bias_h en_hb VDDH VDDL VSS level_shifter_bias
+xshift_boost BOOST boost_h boost_hb VDDH VDDL VSS level_shifter_bias
 
 * SUPPLY-GOOD, THE SEQUENCER'S RESET
-xsupply VDDH VDDL VSS PGOOD supply_good
+* PGOOD after the hold; PRESENT at once, which clears the bias and boost
+xsupply VDDH VDDL VSS PGOOD PRESENT supply_good
 
 * ESTIMATED WIRE LOADS
 * Routing estimates for the schematic view: about 0.1 fF/um of metal 3 to

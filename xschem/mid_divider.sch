@@ -7,7 +7,6 @@ S {}
 E {}
 C {devices/iopin.sym} 40 -1400 0 0 {name=p1 lab=vddh}
 C {devices/ipin.sym} 40 -1360 0 0 {name=p2 lab=en_hb}
-C {devices/ipin.sym} 40 -1320 0 0 {name=p3 lab=boost_h}
 C {devices/ipin.sym} 40 -1280 0 0 {name=p4 lab=boost_hb}
 C {devices/iopin.sym} 40 -1240 0 0 {name=p5 lab=mid}
 C {devices/iopin.sym} 40 -1200 0 0 {name=p6 lab=vss}
@@ -221,13 +220,13 @@ spiceprefix=X
 mult=1}
 N 1120 -1000 1120 -1020 {lab=boost_bottom}
 C {devices/lab_pin.sym} 1120 -1020 0 1 {name=l43 sig_type=std_logic lab=boost_bottom}
-N 1080 -970 1060 -970 {lab=boost_h}
-C {devices/lab_pin.sym} 1060 -970 0 0 {name=l44 sig_type=std_logic lab=boost_h}
+N 1080 -970 1060 -970 {lab=boost_n}
+C {devices/lab_pin.sym} 1060 -970 0 0 {name=l44 sig_type=std_logic lab=boost_n}
 N 1120 -940 1120 -920 {lab=vss}
 C {devices/lab_pin.sym} 1120 -920 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1120 -970 1140 -970 {lab=vss}
 C {devices/lab_pin.sym} 1140 -970 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {two of W 4} 1210 -980 0 0 0.25 0.25 {}
+T {two of W 4, gated from boost_hb: they follow the pfets} 1210 -980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -970 0 0 {name=Mboost_n2
 W=4
 L=0.5
@@ -244,8 +243,8 @@ spiceprefix=X
 mult=1}
 N 1720 -1000 1720 -1020 {lab=boost_bottom}
 C {devices/lab_pin.sym} 1720 -1020 0 1 {name=l47 sig_type=std_logic lab=boost_bottom}
-N 1680 -970 1660 -970 {lab=boost_h}
-C {devices/lab_pin.sym} 1660 -970 0 0 {name=l48 sig_type=std_logic lab=boost_h}
+N 1680 -970 1660 -970 {lab=boost_n}
+C {devices/lab_pin.sym} 1660 -970 0 0 {name=l48 sig_type=std_logic lab=boost_n}
 N 1720 -940 1720 -920 {lab=vss}
 C {devices/lab_pin.sym} 1720 -920 0 1 {name=l49 sig_type=std_logic lab=vss}
 N 1720 -970 1740 -970 {lab=vss}
@@ -382,3 +381,53 @@ C {devices/lab_pin.sym} 3520 -760 0 1 {name=l75 sig_type=std_logic lab=mid}
 N 3520 -690 3520 -680 {lab=vss}
 C {devices/lab_pin.sym} 3520 -680 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {top plates on mid} 1140 -650 0 0 0.25 0.25 {}
+T {boost nfet drive} 2400 -1500 0 0 0.35 0.35 {}
+T {An inverter on VDDH from boost_hb, its threshold near 1 V against the boost pfets' VDDH - |Vtp|:} 2400 -1460 0 0 0.25 0.25 {}
+T {as boost_hb falls the pfets turn on first, as it rises the nfets turn off first, so the leg never} 2400 -1435 0 0 0.25 0.25 {}
+T {pulls a charged mid down alone. No delay from the shifter reaches one side only.} 2400 -1410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -1320 0 0 {name=Mboost_inv_p
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 2520 -1290 2520 -1270 {lab=boost_n}
+C {devices/lab_pin.sym} 2520 -1270 0 1 {name=l77 sig_type=std_logic lab=boost_n}
+N 2480 -1320 2460 -1320 {lab=boost_hb}
+C {devices/lab_pin.sym} 2460 -1320 0 0 {name=l78 sig_type=std_logic lab=boost_hb}
+N 2520 -1350 2520 -1370 {lab=vddh}
+C {devices/lab_pin.sym} 2520 -1370 0 1 {name=l79 sig_type=std_logic lab=vddh}
+N 2520 -1320 2540 -1320 {lab=vddh}
+C {devices/lab_pin.sym} 2540 -1320 0 1 {name=l80 sig_type=std_logic lab=vddh}
+T {weak: charges the two gates in about 1 ns} 2610 -1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -1180 0 0 {name=Mboost_inv_n
+W=2
+L=0.5
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 2520 -1210 2520 -1230 {lab=boost_n}
+C {devices/lab_pin.sym} 2520 -1230 0 1 {name=l81 sig_type=std_logic lab=boost_n}
+N 2480 -1180 2460 -1180 {lab=boost_hb}
+C {devices/lab_pin.sym} 2460 -1180 0 0 {name=l82 sig_type=std_logic lab=boost_hb}
+N 2520 -1150 2520 -1130 {lab=vss}
+C {devices/lab_pin.sym} 2520 -1130 0 1 {name=l83 sig_type=std_logic lab=vss}
+N 2520 -1180 2540 -1180 {lab=vss}
+C {devices/lab_pin.sym} 2540 -1180 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {strong: pulls the threshold down to about 1 V} 2610 -1190 0 0 0.25 0.25 {}

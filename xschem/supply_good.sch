@@ -9,6 +9,7 @@ C {devices/iopin.sym} 40 -1400 0 0 {name=p1 lab=vddh}
 C {devices/iopin.sym} 40 -1360 0 0 {name=p2 lab=vddl}
 C {devices/iopin.sym} 40 -1320 0 0 {name=p3 lab=vss}
 C {devices/opin.sym} 40 -1280 0 0 {name=p4 lab=pgood}
+C {devices/opin.sym} 40 -1240 0 0 {name=p5 lab=present}
 T {VDDH sense on VDDL} 160 -1860 0 0 0.35 0.35 {}
 T {The diode pair conducts above |Vtp| + Vtn; its mirror must beat Mhold_high,} 160 -1810 0 0 0.25 0.25 {}
 T {whose current follows the same corner, so the trip stays near 2.4 V.} 160 -1785 0 0 0.25 0.25 {}
@@ -712,3 +713,238 @@ C {devices/lab_pin.sym} 2720 -390 0 1 {name=l127 sig_type=std_logic lab=vss}
 N 2720 -440 2740 -440 {lab=vss}
 C {devices/lab_pin.sym} 2740 -440 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {holds pgood low} 2810 -450 0 0 0.25 0.25 {}
+T {supplies present on VDDL, without the hold} 3360 -880 0 0 0.35 0.35 {}
+T {NOR of two early senses: high once VDDL is over about 0.95 V and VDDH over about 1 V, where} 3360 -840 0 0 0.25 0.25 {}
+T {the logic and the shifters work, well below the trips. The sequencer's power-on clear of its bias flop.} 3360 -815 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -700 0 0 {name=Mpresent_p1
+W=2
+L=0.5
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 3520 -670 3520 -650 {lab=present_mid}
+C {devices/lab_pin.sym} 3520 -650 0 1 {name=l129 sig_type=std_logic lab=present_mid}
+N 3480 -700 3460 -700 {lab=vddh_absent}
+C {devices/lab_pin.sym} 3460 -700 0 0 {name=l130 sig_type=std_logic lab=vddh_absent}
+N 3520 -730 3520 -750 {lab=vddl}
+C {devices/lab_pin.sym} 3520 -750 0 1 {name=l131 sig_type=std_logic lab=vddl}
+N 3520 -700 3540 -700 {lab=vddl}
+C {devices/lab_pin.sym} 3540 -700 0 1 {name=l132 sig_type=std_logic lab=vddl}
+T {series pull-up, twice the pull-downs} 3610 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -560 0 0 {name=Mpresent_p2
+W=2
+L=0.5
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 3520 -530 3520 -510 {lab=present}
+C {devices/lab_pin.sym} 3520 -510 0 1 {name=l133 sig_type=std_logic lab=present}
+N 3480 -560 3460 -560 {lab=vddl_absent}
+C {devices/lab_pin.sym} 3460 -560 0 0 {name=l134 sig_type=std_logic lab=vddl_absent}
+N 3520 -590 3520 -610 {lab=present_mid}
+C {devices/lab_pin.sym} 3520 -610 0 1 {name=l135 sig_type=std_logic lab=present_mid}
+N 3520 -560 3540 -560 {lab=vddl}
+C {devices/lab_pin.sym} 3540 -560 0 1 {name=l136 sig_type=std_logic lab=vddl}
+T {vddl_absent swings to VDDH: thick oxide} 3610 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -700 0 0 {name=Mpresent_n1
+W=1
+L=0.5
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 4120 -730 4120 -750 {lab=present}
+C {devices/lab_pin.sym} 4120 -750 0 1 {name=l137 sig_type=std_logic lab=present}
+N 4080 -700 4060 -700 {lab=vddh_absent}
+C {devices/lab_pin.sym} 4060 -700 0 0 {name=l138 sig_type=std_logic lab=vddh_absent}
+N 4120 -670 4120 -650 {lab=vss}
+C {devices/lab_pin.sym} 4120 -650 0 1 {name=l139 sig_type=std_logic lab=vss}
+N 4120 -700 4140 -700 {lab=vss}
+C {devices/lab_pin.sym} 4140 -700 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {low with VDDH absent} 4210 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -560 0 0 {name=Mpresent_n2
+W=1
+L=0.5
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 4120 -590 4120 -610 {lab=present}
+C {devices/lab_pin.sym} 4120 -610 0 1 {name=l141 sig_type=std_logic lab=present}
+N 4080 -560 4060 -560 {lab=vddl_absent}
+C {devices/lab_pin.sym} 4060 -560 0 0 {name=l142 sig_type=std_logic lab=vddl_absent}
+N 4120 -530 4120 -510 {lab=vss}
+C {devices/lab_pin.sym} 4120 -510 0 1 {name=l143 sig_type=std_logic lab=vss}
+N 4120 -560 4140 -560 {lab=vss}
+C {devices/lab_pin.sym} 4140 -560 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {low with VDDL absent} 4210 -570 0 0 0.25 0.25 {}
+T {VDDH sense on VDDL, early} 3360 -460 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -340 0 0 {name=Mhabs_p1
+W=0.42
+L=15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 3520 -310 3520 -290 {lab=habs_mid}
+C {devices/lab_pin.sym} 3520 -290 0 1 {name=l145 sig_type=std_logic lab=habs_mid}
+N 3480 -340 3460 -340 {lab=vss}
+C {devices/lab_pin.sym} 3460 -340 0 0 {name=l146 sig_type=std_logic lab=vss}
+N 3520 -370 3520 -390 {lab=vddl}
+C {devices/lab_pin.sym} 3520 -390 0 1 {name=l147 sig_type=std_logic lab=vddl}
+N 3520 -340 3540 -340 {lab=vddl}
+C {devices/lab_pin.sym} 3540 -340 0 1 {name=l148 sig_type=std_logic lab=vddl}
+T {weak pull-up, two L 15: 0.1 uA while VDDH is up} 3610 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -200 0 0 {name=Mhabs_p2
+W=0.42
+L=15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 3520 -170 3520 -150 {lab=vddh_absent}
+C {devices/lab_pin.sym} 3520 -150 0 1 {name=l149 sig_type=std_logic lab=vddh_absent}
+N 3480 -200 3460 -200 {lab=vss}
+C {devices/lab_pin.sym} 3460 -200 0 0 {name=l150 sig_type=std_logic lab=vss}
+N 3520 -230 3520 -250 {lab=habs_mid}
+C {devices/lab_pin.sym} 3520 -250 0 1 {name=l151 sig_type=std_logic lab=habs_mid}
+N 3520 -200 3540 -200 {lab=vddl}
+C {devices/lab_pin.sym} 3540 -200 0 1 {name=l152 sig_type=std_logic lab=vddl}
+T {second half} 3610 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -60 0 0 {name=Mhabs_n
+W=0.42
+L=0.5
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 3520 -90 3520 -110 {lab=vddh_absent}
+C {devices/lab_pin.sym} 3520 -110 0 1 {name=l153 sig_type=std_logic lab=vddh_absent}
+N 3480 -60 3460 -60 {lab=vddh}
+C {devices/lab_pin.sym} 3460 -60 0 0 {name=l154 sig_type=std_logic lab=vddh}
+N 3520 -30 3520 -10 {lab=vss}
+C {devices/lab_pin.sym} 3520 -10 0 1 {name=l155 sig_type=std_logic lab=vss}
+N 3520 -60 3540 -60 {lab=vss}
+C {devices/lab_pin.sym} 3540 -60 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {gate on VDDH: trips near its threshold, about 1 V} 3610 -70 0 0 0.25 0.25 {}
+T {VDDL sense on VDDH, early (as in the level shifter)} 3960 -460 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -340 0 0 {name=Mlabs_p1
+W=0.42
+L=15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 4120 -310 4120 -290 {lab=labs_mid}
+C {devices/lab_pin.sym} 4120 -290 0 1 {name=l157 sig_type=std_logic lab=labs_mid}
+N 4080 -340 4060 -340 {lab=vddl}
+C {devices/lab_pin.sym} 4060 -340 0 0 {name=l158 sig_type=std_logic lab=vddl}
+N 4120 -370 4120 -390 {lab=vddh}
+C {devices/lab_pin.sym} 4120 -390 0 1 {name=l159 sig_type=std_logic lab=vddh}
+N 4120 -340 4140 -340 {lab=vddh}
+C {devices/lab_pin.sym} 4140 -340 0 1 {name=l160 sig_type=std_logic lab=vddh}
+T {two L 15: 0.07 uA while VDDL is up} 4210 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4100 -200 0 0 {name=Mlabs_p2
+W=0.42
+L=15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 4120 -170 4120 -150 {lab=vddl_absent}
+C {devices/lab_pin.sym} 4120 -150 0 1 {name=l161 sig_type=std_logic lab=vddl_absent}
+N 4080 -200 4060 -200 {lab=vddl}
+C {devices/lab_pin.sym} 4060 -200 0 0 {name=l162 sig_type=std_logic lab=vddl}
+N 4120 -230 4120 -250 {lab=labs_mid}
+C {devices/lab_pin.sym} 4120 -250 0 1 {name=l163 sig_type=std_logic lab=labs_mid}
+N 4120 -200 4140 -200 {lab=vddh}
+C {devices/lab_pin.sym} 4140 -200 0 1 {name=l164 sig_type=std_logic lab=vddh}
+T {second half} 4210 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 -60 0 0 {name=Mlabs_n
+W=0.42
+L=2
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+mult=1}
+N 4120 -90 4120 -110 {lab=vddl_absent}
+C {devices/lab_pin.sym} 4120 -110 0 1 {name=l165 sig_type=std_logic lab=vddl_absent}
+N 4080 -60 4060 -60 {lab=vddl}
+C {devices/lab_pin.sym} 4060 -60 0 0 {name=l166 sig_type=std_logic lab=vddl}
+N 4120 -30 4120 -10 {lab=vss}
+C {devices/lab_pin.sym} 4120 -10 0 1 {name=l167 sig_type=std_logic lab=vss}
+N 4120 -60 4140 -60 {lab=vss}
+C {devices/lab_pin.sym} 4140 -60 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {trips at VDDL 0.95 V} 4210 -70 0 0 0.25 0.25 {}

@@ -13,28 +13,27 @@ cgate gate vss 20p
 .ends
 
 * steady bias, boost off
-xsteady steady_vddh 0 0 steady_vddh mid 0 mid_divider
+xsteady steady_vddh 0 steady_vddh mid 0 mid_divider
 vsteady steady_vddh 0 {vdd}
 vvddh vddh 0 {vdd}
 
 * all off
-xoff off_vddh off_vddh 0 off_vddh off_mid 0 mid_divider
+xoff off_vddh off_vddh off_vddh off_mid 0 mid_divider
 voff off_vddh 0 {vdd}
 
 * wake with boost for 8 us
-xwake vddh wake_en_hb wake_boost_h wake_boost_hb wake_mid 0 mid_divider
+xwake vddh wake_en_hb wake_boost_hb wake_mid 0 mid_divider
 xwake_load wake_mid 0 mid_network
 vwake_en wake_en_hb 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vwake_h wake_boost_h 0 pwl(0 0 1u 0 1.001u {vdd} 9u {vdd} 9.001u 0)
 vwake_hb wake_boost_hb 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 9u 0 9.001u {vdd})
 
 * wake without boost
-xslow vddh slow_en_hb 0 vddh slow_mid 0 mid_divider
+xslow vddh slow_en_hb vddh slow_mid 0 mid_divider
 xslow_load slow_mid 0 mid_network
 vslow_en slow_en_hb 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 * Cmid at 1 MHz
-xcap 0 cap_vddh 0 0 cap_mid 0 mid_divider
+xcap 0 cap_vddh 0 cap_mid 0 mid_divider
 vcap_vddh cap_vddh 0 0
 vcap cap_mid 0 dc 0 ac 1
 

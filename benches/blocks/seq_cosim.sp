@@ -5,7 +5,7 @@
 * project root for $ROOT in the include; 10 us at 32 MHz
 .param vlogic=1.8
 
-xdut clk txen pd pgood tx_on rx_on bias_en boost vddl 0 seq_bbm_cosim
+xdut clk txen pd pgood present tx_on rx_on bias_en boost vddl 0 seq_bbm_cosim
 * shifter and driver inputs
 ctx tx_on 0 20f
 crx rx_on 0 20f
@@ -14,6 +14,7 @@ cboost boost 0 20f
 
 vvddl vddl 0 {vlogic}
 vpgood pgood 0 {vlogic}
+vpresent present 0 {vlogic}
 * 32 MHz, 1 ns edges through 50 ohm
 vclock clock 0 pulse(0 {vlogic} 0 1n 1n 14.625n 31.25n)
 rclock clock clk 50

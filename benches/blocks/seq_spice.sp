@@ -12,8 +12,8 @@
 * nodesets of the state TXEN asks for
 .include build/seq/nodeset.spice
 
-.subckt mikstak clk txen pd pgood tx_on rx_on bias_en boost vddl vss
-xseq clk txen pd pgood tx_on rx_on bias_en boost vddl vss seq_bbm
+.subckt mikstak clk txen pd pgood present tx_on rx_on bias_en boost vddl vss
+xseq clk txen pd pgood present tx_on rx_on bias_en boost vddl vss seq_bbm
 * shifter and driver inputs
 ctx tx_on vss 20f
 crx rx_on vss 20f
@@ -21,7 +21,7 @@ cbias bias_en vss 20f
 cboost boost vss 20f
 .ends
 
-xdut clk txen pd pgood tx_on rx_on bias_en boost vddl 0 mikstak
+xdut clk txen pd pgood present tx_on rx_on bias_en boost vddl 0 mikstak
 vvddl vddl 0 {vlogic}
 * 32 MHz, starts low as the nodesets assume
 vclock clock 0 pulse(0 {vlogic} 0 1n 1n 14.625n 31.25n)
@@ -29,6 +29,7 @@ rclock clock clk 50
 vtxen txen 0 {vlogic*txen}
 vpd pd 0 pwl(0 {vlogic*wake} 40n {vlogic*wake} 41n 0)
 vpgood pgood 0 {vlogic}
+vpresent present 0 {vlogic}
 
 .save v(vddl) v(clk) v(pd) v(tx_on) v(rx_on) v(bias_en) v(boost) i(vvddl)
 .save v(xdut.xseq.gclk) v(xdut.xseq.cg_en)

@@ -6,35 +6,35 @@ c1 pgood vss 50f
 .ends
 
 * VDDL first, slow
-xslow_a slow_a_vddh slow_a_vddl 0 slow_a_pgood supply_good
+xslow_a slow_a_vddh slow_a_vddl 0 slow_a_pgood slow_a_present supply_good
 xslow_a_load slow_a_pgood 0 clear_load
 vslow_a_vddl slow_a_vddl 0 pwl(0 0 0.5u 0 2.5u {vlogic})
 vslow_a_vddh slow_a_vddh 0 pwl(0 0 5u 0 15u {vdd})
 
 * VDDH first, slow
-xslow_b slow_b_vddh slow_b_vddl 0 slow_b_pgood supply_good
+xslow_b slow_b_vddh slow_b_vddl 0 slow_b_pgood slow_b_present supply_good
 xslow_b_load slow_b_pgood 0 clear_load
 vslow_b_vddh slow_b_vddh 0 pwl(0 0 0.5u 0 10.5u {vdd})
 vslow_b_vddl slow_b_vddl 0 pwl(0 0 15u 0 17u {vlogic})
 
 * both orders, 10 ns ramps
-xfast_a fast_a_vddh fast_a_vddl 0 fast_a_pgood supply_good
+xfast_a fast_a_vddh fast_a_vddl 0 fast_a_pgood fast_a_present supply_good
 xfast_a_load fast_a_pgood 0 clear_load
 vfast_a_vddl fast_a_vddl 0 pwl(0 0 0.5u 0 0.51u {vlogic})
 vfast_a_vddh fast_a_vddh 0 pwl(0 0 3u 0 3.01u {vdd})
-xfast_b fast_b_vddh fast_b_vddl 0 fast_b_pgood supply_good
+xfast_b fast_b_vddh fast_b_vddl 0 fast_b_pgood fast_b_present supply_good
 xfast_b_load fast_b_pgood 0 clear_load
 vfast_b_vddh fast_b_vddh 0 pwl(0 0 0.5u 0 0.51u {vdd})
 vfast_b_vddl fast_b_vddl 0 pwl(0 0 3u 0 3.01u {vlogic})
 
 * brown-out at 10 us
-xbrown brown_vddh brown_vddl 0 brown_pgood supply_good
+xbrown brown_vddh brown_vddl 0 brown_pgood brown_present supply_good
 xbrown_load brown_pgood 0 clear_load
 vbrown_vddh brown_vddh 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 vbrown_vddl brown_vddl 0 {vlogic}
 
 * thresholds by DC sweep
-xsweep sweep_vddh sweep_vddl 0 sweep_pgood supply_good
+xsweep sweep_vddh sweep_vddl 0 sweep_pgood sweep_present supply_good
 vsweep_vddh sweep_vddh 0 {vdd}
 vsweep_vddl sweep_vddl 0 {vlogic}
 
@@ -47,12 +47,16 @@ let vl0 = v(sweep_vddl)
 set vh_text = "$&vh0"
 set vl_text = "$&vl0"
 
-save sweep_pgood sweep_vddl
+save sweep_pgood sweep_present sweep_vddl
 dc vsweep_vddh 0 3.6 0.005
 let half = $vl_text / 2
 let vddh_trip_up = -1
 meas dc vddh_trip_up when v(sweep_pgood)=$&half rise=1
 set vddh_up_text = "$&vddh_trip_up"
+* present, supply-good's output without the hold, trips with pgood
+let present_trip_up = -1
+meas dc present_trip_up when v(sweep_present)=$&half rise=1
+set present_up_text = "$&present_trip_up"
 dc vsweep_vddh 3.6 0 -0.005
 let half = $vl_text / 2
 let vddh_trip_down = -1
@@ -74,6 +78,7 @@ let vl = $vl_text
 let vddh_trip_up = $vddh_up_text
 let vddh_trip_down = $vddh_down_text
 let vddl_trip_up = $vddl_up_text
+let present_trip_up = $present_up_text
 let half = vl / 2
 
 * supplies up: VDDH 2.4 V, VDDL 1.6 V
@@ -117,7 +122,7 @@ meas tran fast_a_low max fast_a_over from=0 to=$&fast_a_up
 meas tran fast_b_low max fast_b_over from=0 to=$&fast_b_up
 
 let failed = 0
-foreach name vddh_trip_up vddh_trip_down vddl_trip_up slow_a_up slow_a_good slow_b_up slow_b_good fast_a_up fast_a_good fast_b_up fast_b_good brown_fall
+foreach name vddh_trip_up vddh_trip_down vddl_trip_up present_trip_up slow_a_up slow_a_good slow_b_up slow_b_good fast_a_up fast_a_good fast_b_up fast_b_good brown_fall
   let value = $name
   if value < 0
     echo "measure $name failed"
@@ -142,7 +147,7 @@ let vddh_ua = -1e6 * ih
 let vddl_ua = -1e6 * il
 let static_ua = vddh_ua + vddl_ua
 let low_margin_v = -1 * max(max(slow_a_low, slow_b_low), max(fast_a_low, fast_b_low))
-foreach name vddh_trip_up vddh_trip_down vddl_trip_up slow_a_hold_us slow_b_hold_us fast_a_hold_us fast_b_hold_us brown_fall_us vddh_ua vddl_ua static_ua low_margin_v
+foreach name vddh_trip_up vddh_trip_down vddl_trip_up present_trip_up slow_a_hold_us slow_b_hold_us fast_a_hold_us fast_b_hold_us brown_fall_us vddh_ua vddl_ua static_ua low_margin_v
   let value = $name
   echo "$name = $&value"
 end

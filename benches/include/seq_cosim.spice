@@ -9,17 +9,17 @@
 
 .model seq_cosim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/cosim/seq_bbm.vvp"] delay=0.1n
 
-.subckt seq_bbm_cosim clk txen pd pgood tx_on rx_on bias_en boost vddl vss
+.subckt seq_bbm_cosim clk txen pd pgood present tx_on rx_on bias_en boost vddl vss
 
 * INPUTS
 * thresholds at 35% and 65% of VDDL; x between them holds (seq_cosim_wrap.v)
 .model seq_cosim_adc adc_bridge(in_low={0.35*vlogic} in_high={0.65*vlogic}
 + rise_delay=0.1n fall_delay=0.1n)
-ainputs [clk txen pd pgood] [clk_d txen_d pd_d pgood_d] seq_cosim_adc
+ainputs [clk txen pd pgood present] [clk_d txen_d pd_d pgood_d present_d] seq_cosim_adc
 
 * LOGIC
-* vector order is seq_cosim_wrap's {clk, txen, pd, pgood}, {tx_on, rx_on, bias_en, boost}
-alogic [clk_d txen_d pd_d pgood_d] [tx_on_d rx_on_d bias_en_d boost_d] seq_cosim_logic
+* vector order is seq_cosim_wrap's {clk, txen, pd, pgood, present}, {tx_on, rx_on, bias_en, boost}
+alogic [clk_d txen_d pd_d pgood_d present_d] [tx_on_d rx_on_d bias_en_d boost_d] seq_cosim_logic
 
 * OUTPUTS
 * x (flops not yet cleared) reads 0: both arms off

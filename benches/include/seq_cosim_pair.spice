@@ -1,23 +1,23 @@
 * two seq_bbm co-simulated in one Icarus image, for two switches in one deck
 * Needs build/seq/cosim/seq_bbm_pair.vvp (make seq); bridges and drivers as in
 * seq_cosim.spice. Clock, TXEN and PD are shared; each has its own supply-good
-* and VDDL.
+* (pgood and present) and VDDL.
 
 .model seq_cosim_pair_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/seq/cosim/seq_bbm_pair.vvp"] delay=0.1n
 
-.subckt seq_bbm_cosim_pair clk txen pd pgood_first pgood_second
+.subckt seq_bbm_cosim_pair clk txen pd pgood_first pgood_second present_first present_second
 + tx_on_first rx_on_first bias_en_first boost_first
 + tx_on_second rx_on_second bias_en_second boost_second vddl_first vddl_second vss
 
 * INPUTS
 .model seq_cosim_adc adc_bridge(in_low={0.35*vlogic} in_high={0.65*vlogic}
 + rise_delay=0.1n fall_delay=0.1n)
-ainputs [clk txen pd pgood_first pgood_second] [clk_d txen_d pd_d pgood_first_d pgood_second_d]
-+ seq_cosim_adc
+ainputs [clk txen pd pgood_first pgood_second present_first present_second]
++ [clk_d txen_d pd_d pgood_first_d pgood_second_d present_first_d present_second_d] seq_cosim_adc
 
 * LOGIC
-alogic [clk_d txen_d pd_d pgood_first_d clk_d txen_d pd_d pgood_second_d]
+alogic [clk_d txen_d pd_d pgood_first_d present_first_d clk_d txen_d pd_d pgood_second_d present_second_d]
 + [tx_on_first_d rx_on_first_d bias_en_first_d boost_first_d
 + tx_on_second_d rx_on_second_d bias_en_second_d boost_second_d] seq_cosim_pair_logic
 

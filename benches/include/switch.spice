@@ -5,7 +5,7 @@
 * hstart, lstart: supplies at t = 0 as a share of their value, rising over
 * 2 us from hrise, lrise.
 .param txen=1 hstart=1 hrise=1 lstart=1 lrise=1
-xdut tx rx ant tx_on rx_on bias_en boost pgood vddh vddl 0
+xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
 + sub_tx_series sub_tx_shunt1 sub_tx_shunt2 sub_tx_shunt3 sub_rx_series1 sub_rx_series2
 + sub_rx_series3 sub_rx_shunt mikstak_switch
 

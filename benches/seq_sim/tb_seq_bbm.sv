@@ -5,6 +5,7 @@ module tb_seq_bbm;
   localparam int      WAKE_CLOCKS = 256;
   localparam int      DEAD_CLOCKS = 4;
   localparam int      SYNC_CLOCKS = 2;      // release through the synchroniser and PD
+  localparam int      BOOST_CLOCKS = 128;   // the boost's time bound in reset
   localparam realtime TCLK        = 31.25;  // 32 MHz
   localparam realtime T_CLEAR     = 5.0;    // async clear budget, well inside a clock
   localparam int      NPHASE      = 16;     // phase sweep steps per clock
@@ -16,8 +17,10 @@ module tb_seq_bbm;
   localparam string MODE = "rtl";
 `endif
 
-  logic clk = 1'b0, clk_run = 1'b1;
-  logic txen = 1'b0, pd = 1'b1, pgood = 1'b1;
+  // power-up: supply-good unknown until it is powered, then reporting both
+  // supplies absent (present and pgood low); PD low, clock stopped
+  logic clk = 1'b0, clk_run = 1'b0;
+  logic txen = 1'b0, pd = 1'b0, pgood = 1'bx, present = 1'bx;
   wire  tx_on, rx_on, bias_en, boost;
 
   seq_bbm dut (
@@ -25,6 +28,7 @@ module tb_seq_bbm;
     .txen    (txen),
     .pd      (pd),
     .pgood   (pgood),
+    .present (present),
     .tx_on   (tx_on),
     .rx_on   (rx_on),
     .bias_en (bias_en),
@@ -52,15 +56,15 @@ module tb_seq_bbm;
     return (^v) === 1'bx;
   endfunction
 
-  wire off   = pd | ~pgood;
+  wire off   = pd | ~pgood | ~present;
   logic xchk = 1'b0;  // after the first release
   logic mute = 1'b0;  // unused-code injection in progress
   logic pd_settled = 1'b0;
 
-  // in reset both arms are off; bias and boost follow the PD pin alone (on by
-  // the first clock after it falls)
+  // in reset both arms are off; bias and boost follow the PD pin and the
+  // supplies' presence (on by the first clock after both allow it)
   function automatic logic [3:0] reset_outputs();
-    return {2'b00, ~pd, ~pd};
+    return {2'b00, ~pd & present, ~pd & present};
   endfunction
 
   always @(posedge off) begin : pd_watch
@@ -86,7 +90,7 @@ module tb_seq_bbm;
     if (tx_on === 1'b1 && rx_on === 1'b1) fail("tx_on and rx_on both on");
     if (xchk && unknown({tx_on, rx_on, bias_en, boost}))
       fail($sformatf("unknown output tx=%b rx=%b bias=%b boost=%b", tx_on, rx_on, bias_en, boost));
-    if (pd_settled && {tx_on, rx_on, bias_en, boost} !== reset_outputs()) fail("output on in power-down");
+    if (!mute && pd_settled && {tx_on, rx_on, bias_en, boost} !== reset_outputs()) fail("output on in power-down");
   end
 
   // sampled: boost falls on the same edge that turns an arm on
@@ -95,9 +99,10 @@ module tb_seq_bbm;
     if (!mute && boost === 1'b1 && (tx_on === 1'b1 || rx_on === 1'b1)) fail("boost with an arm on");
   end
 
-  // bias_en stays 1 while PD is low, through a reset by ~pgood too
+  // bias_en stays 1 while PD is low and the supplies are present, through a
+  // reset by ~pgood too
   always @(negedge bias_en)
-    if (!mute && xchk && !pd) fail("bias_en fell with PD low");
+    if (!mute && xchk && !pd && present) fail("bias_en fell with PD low and the supplies present");
 
   // dead time: clock edges with both arms off, between an arm leaving and an arm arriving
   int   off_clks = 0;
@@ -179,9 +184,10 @@ module tb_seq_bbm;
     int n;
     @(posedge clk);
     #(phase);
-    pd    = 1'b0;
-    pgood = 1'b1;
-    xchk  = 1'b1;
+    pd      = 1'b0;
+    pgood   = 1'b1;
+    present = 1'b1;
+    xchk    = 1'b1;
     n = 0;
     while (bias_en !== 1'b1 && n < 6) begin
       @(posedge clk);
@@ -219,12 +225,23 @@ module tb_seq_bbm;
     expect_arm(to_tx, what);
   endtask
 
-  // async clear at a phase, in whatever state the caller left
-  task automatic clear_at(input logic use_pgood, input realtime phase, input string what);
+  // async clear at a phase, in whatever state the caller left: src 0 PD,
+  // 1 ~pgood (supply-good's hold), 2 a supply lost (present and pgood low)
+  task automatic clear_by(input int src);
+    case (src)
+      0: pd = 1'b1;
+      1: pgood = 1'b0;
+      default: begin
+        present = 1'b0;
+        pgood   = 1'b0;
+      end
+    endcase
+  endtask
+
+  task automatic clear_at(input int src, input realtime phase, input string what);
     @(posedge clk);
     #(phase);
-    if (use_pgood) pgood = 1'b0;
-    else           pd    = 1'b1;
+    clear_by(src);
     #(T_CLEAR);
     if ({tx_on, rx_on, bias_en, boost} !== reset_outputs())
       fail($sformatf("%s: outputs %b%b%b%b after clear", what, tx_on, rx_on, bias_en, boost));
@@ -248,8 +265,37 @@ module tb_seq_bbm;
     int     k, ph, g, code, ok;
     realtime phase;
 
-    // reset: pd from time 0, release at an odd phase, nothing unknown after
+    // power-up with CLK held low: the supplies come up with PD low and no
+    // clock. Nothing may turn on (the boost leg would draw its current for
+    // as long as the clock stays away): no flop has seen a clock, so only the
+    // clears can set the outputs.
     txen = 1'b1;
+    #(1);
+    present = 1'b0;
+    pgood   = 1'b0;
+    #(100);
+    present = 1'b1;
+    #(1000);
+    pgood = 1'b1;
+    for (k = 0; k < 20; k++) begin
+      #(100);
+      if ({tx_on, rx_on, bias_en, boost} !== 4'b0000)
+        fail($sformatf("CLK held low after power-up: tx=%b rx=%b bias=%b boost=%b",
+                       tx_on, rx_on, bias_en, boost));
+    end
+    // the clock arrives: bias and boost by its first edge, WAKE, then TX
+    xchk = 1'b1;
+    clk_run = 1'b1;
+    @(posedge clk);
+    #(T_CLEAR);
+    if (bias_en !== 1'b1 || boost !== 1'b1 || tx_on !== 1'b0 || rx_on !== 1'b0)
+      fail($sformatf("first clock after power-up: tx=%b rx=%b bias=%b boost=%b", tx_on, rx_on, bias_en, boost));
+    clocks(SYNC_CLOCKS + WAKE_CLOCKS + 2);
+    #(T_CLEAR);
+    expect_arm(1'b1, "power-up, clock started late");
+
+    // reset: pd, release at an odd phase, nothing unknown after
+    clear_at(0, 0.5 * TCLK, "pd after power-up");
     clocks(5);
     power_up(0.37 * TCLK, "reset release (pd)");
 
@@ -270,8 +316,48 @@ module tb_seq_bbm;
     $finish;
 `endif
 
+    // brown-out above the shifters' working level and below supply-good's
+    // trip: pgood low with the supplies present and the clock running. bias
+    // stays on; the boost stops BOOST_CLOCKS clocks after it came on, and is
+    // back for the whole WAKE after the release. The reset-state monitors,
+    // which expect the boost on throughout a reset, are muted meanwhile.
+    begin
+      int on_clks;
+      clear_at(1, 0.3 * TCLK, "pgood low in TX, held");
+      mute = 1'b1;
+      on_clks = 3;  // clear_at's clocks after the clear, boost on
+      while (boost === 1'b1 && on_clks < BOOST_CLOCKS + 10) begin
+        @(posedge clk);
+        on_clks++;
+      end
+      #(T_CLEAR);
+      if (boost !== 1'b0 || bias_en !== 1'b1)
+        fail($sformatf("held brown-out: boost=%b bias=%b after %0d clocks", boost, bias_en, on_clks));
+      else if (on_clks < BOOST_CLOCKS - 2 || on_clks > BOOST_CLOCKS + 2)
+        fail($sformatf("held brown-out: boost lasted %0d clocks, expected %0d", on_clks, BOOST_CLOCKS));
+      clocks(300);
+      #(T_CLEAR);
+      if (boost !== 1'b0 || bias_en !== 1'b1 || tx_on !== 1'b0 || rx_on !== 1'b0)
+        fail($sformatf("held brown-out, 300 clocks on: tx=%b rx=%b bias=%b boost=%b", tx_on, rx_on, bias_en, boost));
+      @(posedge clk);
+      #(0.23 * TCLK);
+      pgood = 1'b1;
+      k = 0;
+      while (boost !== 1'b1 && k < 6) begin
+        @(posedge clk);
+        k++;
+      end
+      #(T_CLEAR);
+      if (boost !== 1'b1 || tx_on !== 1'b0 || rx_on !== 1'b0)
+        fail($sformatf("release after a held brown-out: no boosted WAKE within 5 clocks (boost=%b)", boost));
+      clocks(WAKE_CLOCKS + 2);
+      #(T_CLEAR);
+      expect_arm(txen, "release after a held brown-out");
+      mute = 1'b0;
+    end
+
     // reset through pgood instead of pd
-    clear_at(1'b1, 0.61 * TCLK, "pgood low in TX");
+    clear_at(1, 0.61 * TCLK, "pgood low in TX");
     clocks(4);
     power_up(0.11 * TCLK, "reset release (pgood)");
 
@@ -355,16 +441,17 @@ module tb_seq_bbm;
     #(T_CLEAR);
     expect_arm(1'b1, "clock restarted in DEAD");
 
-    // pd and ~pgood at any moment: WAKE, TX, DEAD (both ways), RX, stopped clock; phases swept
-    for (g = 0; g < 2; g++)
+    // pd, ~pgood and a lost supply at any moment: WAKE, TX, DEAD (both ways),
+    // RX, stopped clock; phases swept
+    for (g = 0; g < 3; g++)
       for (ph = 0; ph < 8; ph++) begin
         realtime p;
         string   src;
         p   = TCLK * ph / 8 + 0.05;
-        src = g ? "~pgood" : "pd";
+        src = g == 2 ? "~present" : g ? "~pgood" : "pd";
         // during WAKE
         clear_at(g, p, $sformatf("%s in TX phase %0d/8", src, ph));
-        @(posedge clk); pd = 1'b0; pgood = 1'b1;
+        @(posedge clk); pd = 1'b0; pgood = 1'b1; present = 1'b1;
         clocks(3 + (ph * 29) % WAKE_CLOCKS);
         clear_at(g, p, $sformatf("%s in WAKE phase %0d/8", src, ph));
         power_up(p, "wake after clear in WAKE");
@@ -378,8 +465,7 @@ module tb_seq_bbm;
         @(negedge clk);
         clk_run = 1'b0;
         #(50);
-        if (g) pgood = 1'b0;
-        else   pd    = 1'b1;
+        clear_by(g);
         #(T_CLEAR);
         if ({tx_on, rx_on, bias_en, boost} !== reset_outputs())
           fail($sformatf("%s with the clock stopped: outputs %b%b%b%b", src, tx_on, rx_on, bias_en, boost));

@@ -1,6 +1,6 @@
 # Mikstak
 
-Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the radio of a wearable patient monitor, in SKY130. TX (the power amplifier) and RX (the low-noise amplifier) share the antenna port ANT. The switch is a stacked, body-floated bulk-CMOS design: every switch device is an nfet_g5v0d10v5 in its own deep n-well, with its gate, body and well floated through res_high_po resistors and its source and drain held at mid-supply, so that the off devices divide the RF swing. A mid-supply divider with a wake boost, four level shifters from the 1.8 V logic supply to the 3.0 to 3.6 V switch supply, a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd complete it. It is built for 18 dBm at 1 dB compression.
+Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the radio of a wearable patient monitor, in SKY130. TX (the power amplifier) and RX (the low-noise amplifier) share the antenna port ANT. The switch is a stacked, body-floated bulk-CMOS design: every switch device is an nfet_g5v0d10v5 in its own deep n-well, with its gate, body and well floated through res_high_po resistors and its source and drain held at mid-supply, so that the off devices divide the RF swing. A mid-supply divider with a wake boost, four level shifters from the 1.8 V logic supply to the 3.0 to 3.6 V switch supply (two for the arms, with the shunt's turn-off held back, and two for the divider and the boost), a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd complete it. It is built for 18 dBm at 1 dB compression.
 
 ## Block diagram
 
@@ -16,9 +16,10 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
                                         ret_rx (72 pF to VSS)
 
  VDDH --[mid_divider: enable pfet, res_high_po legs, wake boost, 24 pF]-- mid --> every R_SD
- VDDH, VDDL --[supply_good]-- pgood
- CLK, TXEN, PD, pgood --[seq_bbm, VDDL]-- tx_on, rx_on, bias_en, boost
-      --> 4 x [level_shifter VDDL to VDDH] --> series and shunt gates, en_hb, boost_h/boost_hb
+ VDDH, VDDL --[supply_good]-- pgood (after the hold), present (early, no hold)
+ CLK, TXEN, PD, pgood, present --[seq_bbm, VDDL]-- tx_on, rx_on, bias_en, boost
+      --> 2 x [level_shifter VDDL to VDDH] --> series and shunt gates
+      --> 2 x [level_shifter_bias VDDL to VDDH] --> en_hb, boost_hb
 ```
 
 | port | direction | level | use |

@@ -44,6 +44,16 @@ The slow-hot figure sets the TX loss, as planned. The plan's 8.7, 9.6 and 11.8 o
 - **The TX port was unterminated as the TX arm turned on.** One shifter's q and qb moved together, and the shunt's short gate RC turned it off about 30 ns before the series device was on, so tx_i saw nearly the 50 ohm source's open-circuit swing (9 V peak to peak) and the series body rose 0.7 V. qb's fall is now held back about 90 ns (0.8 pF on latch_set, keeper L 2 um), so each shunt holds its port until its series arm is on; qb still rises at once, which keeps the break before make.
 - **The series gate's edge lifts its body.** With the delay alone, ss_cold still gave 0.33 V: the rising gate lifts the floated body by about 0.25 V while tx_i swings about +-3 V. A slower series gate (62 kohm) did not help, and 124 kohm unterminated the port again. The TX shunt devices went from 400 to 600 um (Ccomp 11 and 6 um squares), which holds the port better; TX loss at ss_hot moved from 0.960 to 0.972 dB.
 
+- **The boost leg pulled a charged mid down (review V1).** The bias and boost shifters were the arms' cell, whose qb falls about 90 ns late, so the boost nfets (on q) turned on 90 to 160 ns ahead of the pfets (on qb). `boost_pd` (stand-in, ss_hot, 2026-12-23 12:45 UTC, the design before the fix) gave mid 1.43 to 0.88 V after a 1 us PD pulse (mid_dip_v 0.554 V; 0.577 V at tt), and `boost_brownout` (12:49 UTC) mid 0.255 V below VDDH/2 after supply-good's reset. The bias and boost shifters are now `level_shifter_bias`, the same cell without Cdelay and with both keepers at L 1 (qb falls 2.6 ns after its input at tt, `level_shifter_bias` block bench), and inside `mid_divider` the boost nfets take their gate from boost_hb through a skewed inverter on VDDH (W 0.42/L 1 pfet, W 2/L 0.5 nfet: threshold near 1 V, below the pfets' VDDH - abs(Vtp)), so they turn on after the pfets and off before them. After: mid_dip_v 0.008 V at ss_hot (12:42 UTC) and 0.009 V at tt; in the brown-out mid stays 0.096 V above VDDH/2. `level_shifter`, drawn in the RX core, is unchanged.
+- **The boost had no bound outside WAKE (review V2).** With VDDH held at 2.2 V (below supply-good's 2.41 V trip at tt) the boost leg drew 772 uA for as long as it lasted (`boost_hold`, tt, 11:58 UTC, design before the fix), and with CLK held low after power-up bias_q had no clear (seq_sim: bias and boost unknown, 20 failures a view). supply-good now gives present, a NOR on VDDL of two early senses (VDDL above about 0.95 V, the level shifter's sense; VDDH above about 0.73 V, an nfet on VDDH against two L 15 pfets), which clears bias_q and the boost's bound; and in reset the boost stops after 128 clocks (4 us: supply-good's longest hold, 3 us, and the synchroniser). After: `boost_hold` 8.7 uA at tt, 7.6 to 10.1 uA at the five corners; seq_sim 0 failures.
+- **present at supply-good's trip starved the power-up.** The first form of present was the NOR of supply-good's own down signals, so bias and boost waited for VDDH 2.41 V (tt) and VDDL 1.40 V, 200 to 450 ns later than before, and the tone met an uncharged mid: startup_junction 0.524 V at ss_cold and 0.492 V at tt (`powerup`, 12:16 to 12:25 UTC). With the early senses and the time bound it is back to 0.269 V at ss_cold and 0.145 V at tt, overlap 0 (12:33 to 12:41 UTC).
+- **The brown-out deck at 2.2 V did not trip supply-good at ss_hot.** Its trip there is 2.17 V (`supply_good` block bench, ss_hot), and from 1.8 V it still takes 3.5 us to trip (weak hold current so near the threshold). `boost_brownout` dips VDDH to 1.8 V for 4 us.
+- **The brown-out forward-biases the TX series junction whatever the boost does.** At VDDH 1.8 V under 18 dBm, once supply-good resets the sequencer the TX arm turns off and its shunt's gate, at 1.8 V, cannot hold the port: tx_i swings -2.7 to 6.7 V and the series body's junction to tx_i reaches 0.556 V at ss_hot (0.547 V before the fix; 0.562 V in a trial where present, at the trip, kept the boost off throughout). Open: outside the supply range, and not the boost's doing.
+- **The RTL bench saw no clear at t = 0.** An edge-triggered clear does not fire for an input that starts low, so with supply-good's outputs low from t = 0 the RTL flops stayed unknown while the gate netlist's cleared. The bench now starts supply-good's outputs unknown and drives them low 1 ns later, as a supply-good that is still powering up would.
+- **An unreset counter gave the gate netlist an unknown boost at the first clock.** The boost bound's flops, cleared only by a clock, met bias_q's rise on the same edge; present now clears them asynchronously (dfrtp, which the nodeset script also maps).
+- **Two runs of one bench share a folder.** `signoff sim` refused the second powerup corner ("another run is using build/signoff/standin.sim.powerup"); a second corner takes `--out`. A post script run outside make failed for scipy: signoff sim needs `build/venv/bin` on PATH, as the Makefile sets it.
+- **Power rose 5.4 uW.** The bound's nine flops are clocked at 32 MHz throughout and supply-good has two more sense paths: 53.5 uW in each state at tt (`power`, 12:56 UTC), against 48.1 uW before and 130 uW allowed. supply-good's static current went from 0.33 to 0.56 uA at tt (limit 1.5).
+
 ## The sign-off's tub junctions and the stand-in
 
 The kit's combined models, which the sign-off simulates, give the pw2dn and ps2dn tub junctions `rs = {900*1e-12}`, and ngspice applies it per um^2 of the instance area: a 2500 um^2 tub gets 3.6e-13 ohm. At that conductance ngspice cannot keep current balance on a floated tub or body. In the first cut this showed as tubs averaging 4.1 to 4.3 V under a 3.3 V supply, gates at 4.4 V behind 30 kohm, bodies pumped to 2 to 3 V, a junction forward bias of 0.71 V at 18 dBm, and runs 15 to 57 times slower. The junction forward bias was listed as an open design fault at the first landing. It was this simulator fault, not the circuit.
@@ -78,5 +88,6 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 
 - **R2 ripple on the TX series device.** Its Vgs ripple is 4.0 to 9.2 % and its Vbs ripple 17.4 to 24.5 % of the swing at 18 dBm, against the plan's 2 %. The body follows the swing only through the device's own junction and depletion capacitance and is pulled toward ground through its tub junction in series with the tub's junction to the substrate; the gate ripple comes through its capacitance to this lagging body. H2 tracks the ripple, from -61.3 dBc at ff_cold to -44.7 dBc at ss_cold. A bootstrap capacitor large enough for 2 % (about 10 pF from body to source and drain) would load ANT in receive, so it was not tried.
 - **R8 ripple on the TX shifter's output.** 0.21 to 0.28 V at 18 dBm and 0.30 to 0.39 V at 21 dBm, against 0.2 V at 21 dBm. About 2 pF from g_txs to VDDH (87 ohm at 915 MHz, about 3 ns more on the gate edge) should fix it; not tried yet.
-- **V1 and V2 of the latest review** (`doc/design_review.rst`): the held-back qb also delays the divider enable and the boost leg's pfet, and the boost current has no bound outside WAKE. Neither fix is made yet; both are on the pending list.
+- **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.556 V at ss_hot (`boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
+- **The boost leg's runs under the sign-off's tub junctions.** `boost_pd` and `boost_brownout` carry a 4 minute limit; see `signoff/pending` for their state under the kit's models.
 - **P1dB is a bound.** No corner compresses by 26 dBm, and the transient stops above it (see above).
