@@ -70,6 +70,20 @@ We kept the kit's models in the sign-off and added `signoff/standin.toml`, which
 
 Any physical series resistance gives the same small-signal figures within 0.001 dB. The sign-off's figures differ through rounding in the solve, not through the junction's physics.
 
+## The boost leg's runs
+
+The three benches of review findings V1 and V2 on the stand-in after the fix (runs of 2026-12-23, 12:42 to 13:13 UTC; `boost_pd` takes 79 to 93 s a corner, `boost_brownout` 145 to 177 s, `boost_hold` under a minute). mid_dip_v is mid's dip in the microsecond after the boost turns on, below its level there or below VDDH/2 where VDDH has fallen (negative: mid stays above); the goals are 0.1 V on each mid_dip_v, 0.3 V on boost_pd's vj_fwd_v and 30 uA on vddh_ua.
+
+| corner | boost_pd mid_dip_v | boost_pd vj_fwd_v | boost_brownout mid_dip_v | boost_brownout vj_fwd_v (open) | boost_hold vddh_ua |
+|---|---|---|---|---|---|
+| tt | 0.009 V | -0.269 V | 0.015 V | 0.665 V | 8.7 |
+| ss_hot | 0.008 V | -0.015 V | -0.096 V | 0.556 V | 7.6 |
+| ss_cold | 0.008 V | -0.103 V | 0.025 V | 0.766 V | 8.2 |
+| ff_hot | 0.012 V | -0.169 V | -0.006 V | 0.521 V | 9.5 |
+| ff_cold | 0.009 V | -0.429 V | 0.061 V | 0.749 V | 10.1 |
+
+Before the fix (design of commit 4e57500, same benches): boost_pd mid_dip_v 0.554 V at ss_hot and 0.577 V at tt, vj_fwd_v +0.065 V at ss_hot; boost_brownout mid_dip_v 0.255 V and vj_fwd_v 0.547 V at ss_hot; boost_hold 772 uA at tt (at ss_hot, 2.2 V is above the 2.17 V trip and the switch woke normally: 7.7 uA). The other rows after the change, at tt unless said: startup_junction 0.145 V (0.269 V at ss_cold), overlap 0; dead_time 48.6 ns; rx_settle 586 ns; power 53.5 uW a state; seq_sim 0 failures; the `level_shifter_bias`, `level_shifter`, `mid_divider` and `supply_good` block benches pass (crossings configuration, tt). Under the sign-off's tub junctions none of the three finishes in its limit at tt (`signoff/pending`).
+
 ## Crossings
 
 `make crossings` (outside CI) runs the block benches and the two S-parameter benches at the crossings that the five sign-off corners leave out, slow transistors with low passives (ss_cold_rc_low) and fast transistors with high passives (ff_hot_rc_high), and again at ss_cold, ff_hot and tt. Every block bench passed its own limits there (run of 2026-12-23, 08:17 UTC, on the design of CI's run, tub junctions as in the stand-in):
@@ -88,6 +102,6 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 
 - **R2 ripple on the TX series device.** Its Vgs ripple is 4.0 to 9.2 % and its Vbs ripple 17.4 to 24.5 % of the swing at 18 dBm, against the plan's 2 %. The body follows the swing only through the device's own junction and depletion capacitance and is pulled toward ground through its tub junction in series with the tub's junction to the substrate; the gate ripple comes through its capacitance to this lagging body. H2 tracks the ripple, from -61.3 dBc at ff_cold to -44.7 dBc at ss_cold. A bootstrap capacitor large enough for 2 % (about 10 pF from body to source and drain) would load ANT in receive, so it was not tried.
 - **R8 ripple on the TX shifter's output.** 0.21 to 0.28 V at 18 dBm and 0.30 to 0.39 V at 21 dBm, against 0.2 V at 21 dBm. About 2 pF from g_txs to VDDH (87 ohm at 915 MHz, about 3 ns more on the gate edge) should fix it; not tried yet.
-- **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.556 V at ss_hot (`boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
-- **The boost leg's runs under the sign-off's tub junctions.** `boost_pd` and `boost_brownout` carry a 4 minute limit; see `signoff/pending` for their state under the kit's models.
+- **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.52 to 0.77 V over the corners (0.766 V at ss_cold, `boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
+- **The boost leg's runs under the sign-off's tub junctions.** `boost_pd` (4 minutes) and `boost_hold` (2 minutes) did not finish at tt under the kit's models; their goals in `signoff/mikstak.toml` are pending with 'tool:' reasons.
 - **P1dB is a bound.** No corner compresses by 26 dBm, and the transient stops above it (see above).
