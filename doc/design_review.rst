@@ -252,3 +252,61 @@ Checked and found sound by hand: the logic's transitions, dead time (25 to
 at ss_cold), power (about 48 uW), loss and isolation with the wider shunt,
 the scaled compensation capacitors, the start-up margin, the boost's
 turn-off, and the substrate network's sizes.
+
+Review of the drawn RX core
+---------------------------
+
+Held on ``layout/rx_core.tcl``, its LVS and its extraction against the
+schematic and the plan, by running the analog configuration
+(``signoff/rx_core.toml``) and each bench at tt on both views, and by
+reading the extracted netlist. The figures are in ``doc/design-notes.md``
+(section "The RX core, drawn and extracted") and ``doc/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The drawn shifter kept the keeper at L 1 um and had no Cdelay after
+       both changed in the schematic.
+     - High
+     - Redrawn: keeper L 2 um, a 20 um MIM on latch_set.
+     - LVS in ``signoff/rx_core.toml``
+   * - L2
+     - Magic gives each tub's and body's well capacitance as a linear
+       capacitor (2.52 pF in all) beside the junctions that the level above
+       places, and the tub's part on VSS instead of its substrate pin.
+     - Medium
+     - ``scripts/rx_core_extraction.py`` removes exactly those eight
+       capacitors; the configurations sign off on that netlist.
+     - ``make extract``; each must be found once
+   * - L3
+     - LVS cannot see a tub's contact: no device is extracted on a tub, so a
+       tub cut off from its port still matches.
+     - Medium
+     - The extraction script stops on any net that only capacitors touch.
+     - Tried on a scratch copy with the tub contact left out: LVS matched,
+       the script stopped on the four wells.
+   * - L4
+     - The extraction adds about 0.4 pF across each stack device and about
+       0.67 pF on the RX path: isolation 48.2 to 42.6 dB, RX loss 1.13 to
+       1.36 dB at tt (1.83 dB at ss_hot against 2.0 dB), and about 0.33 pF
+       on each RX gate: dead time 48 to 33 ns at tt, 16.6 ns at ss_hot.
+     - Medium
+     - Not changed: every row holds. Less finger and bus capacitance needs a
+       wider finger pitch or the buses on higher metal; the RX port's
+       capacitance could be tuned out at the pad.
+     - ``sp_rx``, ``sp_tx``, ``deadtime`` at five corners, both views at tt
+   * - L5
+     - Stack matching: the three units are identical and in one
+       orientation, with tap strips on both sides of each tub, but only the
+       first two have a capacitor above them, and the blocking capacitor
+       lies 18 um from the third tub.
+     - Low
+     - Kept: the extracted shares are 0.979, 1.004 and 1.017 at tt.
+     - ``stress``: per-device shares
