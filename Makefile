@@ -84,12 +84,12 @@ bench: netlist standin extract seq venv
 	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
-# The stand-in is not a sign-off: its misses are printed (exit 1) and do not stop
-# the run, while a configuration it cannot read (exit 2) does.
+# The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
+# list (SIGNOFF FAIL) stops the run as the sign-off's does.
 test: netlist standin extract seq venv
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/rx_core.toml
-	$(SIGNOFF) run signoff/standin.toml || test $$? -eq 1
+	$(SIGNOFF) run signoff/standin.toml
 	$(SIGNOFF) run signoff/mikstak.toml
 
 clean:

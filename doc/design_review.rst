@@ -219,8 +219,10 @@ nothing was simulated for it.
        0.554 V (design before the fix, 12:45 UTC) to 0.008 V (12:42 UTC), and
        the worst junction from +0.065 to -0.015 V; at tt 0.577 to 0.009 V.
        Across a VDDH dip to 1.8 V at ss_hot, mid fell 0.255 V below VDDH/2
-       before the fix and now stays 0.096 V above it (12:49 UTC). The goals
-       (mid_dip_v 0.1 V, vj_fwd_v 0.3 V) hold at the five corners. The
+       before the fix and now stays 0.096 V above it (12:49 UTC). The bounds
+       (mid_dip_v 0.1 V, vj_fwd_v 0.3 V) hold at the five corners, with the
+       extracted RX core too (15:18 to 15:24 UTC); in each configuration they
+       are goals on stretch rows of the project's own (``doc/design-notes.md``). The
        brown-out's junction figure at ss_hot, 0.547 V before and 0.556 V
        after (0.52 to 0.77 V over the corners), comes from the arms turning
        off at VDDH 1.8 V under 18 dBm, not from the boost (still open,

@@ -51,6 +51,7 @@ The slow-hot figure sets the TX loss, as planned. The plan's 8.7, 9.6 and 11.8 o
 - **The brown-out forward-biases the TX series junction whatever the boost does.** At VDDH 1.8 V under 18 dBm, once supply-good resets the sequencer the TX arm turns off and its shunt's gate, at 1.8 V, cannot hold the port: tx_i swings -2.7 to 6.7 V and the series body's junction to tx_i reaches 0.556 V at ss_hot (0.547 V before the fix; 0.562 V in a trial where present, at the trip, kept the boost off throughout). Open: outside the supply range, and not the boost's doing.
 - **The RTL bench saw no clear at t = 0.** An edge-triggered clear does not fire for an input that starts low, so with supply-good's outputs low from t = 0 the RTL flops stayed unknown while the gate netlist's cleared. The bench now starts supply-good's outputs unknown and drives them low 1 ns later, as a supply-good that is still powering up would.
 - **An unreset counter gave the gate netlist an unknown boost at the first clock.** The boost bound's flops, cleared only by a clock, met bias_q's rise on the same edge; present now clears them asynchronously (dfrtp, which the nodeset script also maps).
+- **The boost goals were never measured.** The goals named the benches' figures (boost_pd.mid_dip_v and the rest), but signoff runs no bench that no row names: CI's run of 2026-12-23 14:27 UTC printed "not run, as no row uses them: ron, boost_pd, boost_brownout, boost_hold", the stand-in's goals ended in ERROR with no figure, and the Makefile let the stand-in's exit 1 through, so CI was green. The sign-off's pending reasons spoke of time-outs that no CI run had met. Each figure is now a stretch row of the project's own (five corners on the stand-in, tt on the sign-off, where none finishes), the goals bound the rows' figures (spec.boost_pd_mid_dip and the rest), and `make test` stops on a stand-in miss that is not on the pending list.
 - **Two runs of one bench share a folder.** `signoff sim` refused the second powerup corner ("another run is using build/signoff/standin.sim.powerup"); a second corner takes `--out`. A post script run outside make failed for scipy: signoff sim needs `build/venv/bin` on PATH, as the Makefile sets it.
 - **Power rose 5.4 uW.** The bound's nine flops are clocked at 32 MHz throughout and supply-good has two more sense paths: 53.5 uW in each state at tt (`power`, 12:56 UTC), against 48.1 uW before and 130 uW allowed. supply-good's static current went from 0.33 to 0.56 uA at tt (limit 1.5).
 
@@ -102,17 +103,17 @@ The dead time fell with the extracted core from 48.0 to 33.1 ns at tt and to 16.
 
 ## The boost leg's runs
 
-The three benches of review findings V1 and V2 on the stand-in after the fix (runs of 2026-12-23, 12:42 to 13:13 UTC; `boost_pd` takes 79 to 93 s a corner, `boost_brownout` 145 to 177 s, `boost_hold` under a minute). mid_dip_v is mid's dip in the microsecond after the boost turns on, below its level there or below VDDH/2 where VDDH has fallen (negative: mid stays above); the goals are 0.1 V on each mid_dip_v, 0.3 V on boost_pd's vj_fwd_v and 30 uA on vddh_ua.
+The three benches of review findings V1 and V2 on the stand-in with the extracted RX core (`signoff sim signoff/standin.toml boost_pd boost_brownout boost_hold -j 5`, 2026-12-23, 15:18 to 15:24 UTC; 27 core-minutes). mid_dip_v is mid's dip in the microsecond after the boost turns on, below its level there or below VDDH/2 where VDDH has fallen (negative: mid stays above). Each figure is a stretch row of the project's own in each configuration (boost_pd_mid_dip, boost_pd_junction, boost_brownout_mid_dip, boost_hold_current), and the goals in `signoff/benches.toml` bound them: 0.1 V on each mid_dip_v, 0.3 V on boost_pd's vj_fwd_v and 30 uA on vddh_ua.
 
 | corner | boost_pd mid_dip_v | boost_pd vj_fwd_v | boost_brownout mid_dip_v | boost_brownout vj_fwd_v (open) | boost_hold vddh_ua |
 |---|---|---|---|---|---|
-| tt | 0.009 V | -0.269 V | 0.015 V | 0.665 V | 8.7 |
-| ss_hot | 0.008 V | -0.015 V | -0.096 V | 0.556 V | 7.6 |
-| ss_cold | 0.008 V | -0.103 V | 0.025 V | 0.766 V | 8.2 |
-| ff_hot | 0.012 V | -0.169 V | -0.006 V | 0.521 V | 9.5 |
-| ff_cold | 0.009 V | -0.429 V | 0.061 V | 0.749 V | 10.1 |
+| tt | 0.009 V | -0.276 V | 0.012 V | 0.669 V | 8.7 |
+| ss_hot | 0.008 V | -0.049 V | -0.100 V | 0.556 V | 7.6 |
+| ss_cold | 0.008 V | -0.106 V | 0.022 V | 0.767 V | 8.2 |
+| ff_hot | 0.012 V | -0.179 V | -0.008 V | 0.518 V | 9.5 |
+| ff_cold | 0.009 V | -0.435 V | 0.057 V | 0.751 V | 10.1 |
 
-Before the fix (design of commit 4e57500, same benches): boost_pd mid_dip_v 0.554 V at ss_hot and 0.577 V at tt, vj_fwd_v +0.065 V at ss_hot; boost_brownout mid_dip_v 0.255 V and vj_fwd_v 0.547 V at ss_hot; boost_hold 772 uA at tt (at ss_hot, 2.2 V is above the 2.17 V trip and the switch woke normally: 7.7 uA). The other rows after the change, at tt unless said: startup_junction 0.145 V (0.269 V at ss_cold), overlap 0; dead_time 48.6 ns; rx_settle 586 ns; power 53.5 uW a state; seq_sim 0 failures; the `level_shifter_bias`, `level_shifter`, `mid_divider` and `supply_good` block benches pass (crossings configuration, tt). Under the sign-off's tub junctions none of the three finishes in its limit at tt (`signoff/pending`).
+With the schematic RX core (runs of 12:42 to 13:13 UTC) the figures were within 0.04 V of these (ss_hot's boost_pd vj_fwd_v -0.015 V, ff_cold's boost_brownout mid_dip_v 0.061 V). Before the fix (design of commit 4e57500, same benches): boost_pd mid_dip_v 0.554 V at ss_hot and 0.577 V at tt, vj_fwd_v +0.065 V at ss_hot; boost_brownout mid_dip_v 0.255 V and vj_fwd_v 0.547 V at ss_hot; boost_hold 772 uA at tt (at ss_hot, 2.2 V is above the 2.17 V trip and the switch woke normally: 7.7 uA). The other rows after the change, at tt unless said: startup_junction 0.145 V (0.269 V at ss_cold), overlap 0; dead_time 48.6 ns; rx_settle 586 ns; power 53.5 uW a state; seq_sim 0 failures; the `level_shifter_bias`, `level_shifter`, `mid_divider` and `supply_good` block benches pass (crossings configuration, tt). Under the sign-off's tub junctions none of the three finishes in its limit at tt (`signoff run` on a scratch configuration of the four stretch rows, tt, 2026-12-23 15:14 to 15:18 UTC), so the sign-off runs them at tt alone and its goals are pending (`signoff/pending`).
 
 ## Crossings
 
@@ -133,5 +134,5 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 - **R2 ripple on the TX series device.** Its Vgs ripple is 4.0 to 9.2 % and its Vbs ripple 17.4 to 24.5 % of the swing at 18 dBm, against the plan's 2 %. The body follows the swing only through the device's own junction and depletion capacitance and is pulled toward ground through its tub junction in series with the tub's junction to the substrate; the gate ripple comes through its capacitance to this lagging body. H2 tracks the ripple, from -61.3 dBc at ff_cold to -44.7 dBc at ss_cold. A bootstrap capacitor large enough for 2 % (about 10 pF from body to source and drain) would load ANT in receive, so it was not tried.
 - **R8 ripple on the TX shifter's output.** 0.21 to 0.28 V at 18 dBm and 0.30 to 0.39 V at 21 dBm, against 0.2 V at 21 dBm. About 2 pF from g_txs to VDDH (87 ohm at 915 MHz, about 3 ns more on the gate edge) should fix it; not tried yet.
 - **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.52 to 0.77 V over the corners (0.766 V at ss_cold, `boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
-- **The boost leg's runs under the sign-off's tub junctions.** `boost_pd` (4 minutes) and `boost_hold` (2 minutes) did not finish at tt under the kit's models; their goals in `signoff/mikstak.toml` are pending with 'tool:' reasons.
+- **The boost leg's runs under the sign-off's tub junctions.** `boost_pd`, `boost_brownout` (4 minutes each) and `boost_hold` (2 minutes) do not finish at tt under the kit's models (15:14 to 15:18 UTC); the sign-off runs their stretch rows at tt alone, and its goals are pending with 'tool:' reasons.
 - **P1dB is a bound.** No corner compresses by 26 dBm, and the transient stops above it (see above).
