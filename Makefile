@@ -23,7 +23,7 @@ STANDIN := $(JUNCTIONS) $(NETLISTS:build/netlist/%=build/standin/%) build/standi
 BENCHES := sp_tx sp_rx p1db harm stress deadtime settle powerup power mismatch seq_sim \
            boost_pd boost_brownout boost_hold
 
-.PHONY: all venv netlist standin extract bench test clean layout layout-png
+.PHONY: all venv netlist standin extract bench test clean layout layout-png plots
 all: netlist standin extract bench
 
 include logic/seq.mk
@@ -127,3 +127,11 @@ build/layout/rx_core.gds: layout/rx_core.tcl
 # picture for doc/ (small; the GDS stays in build/)
 layout-png: build/layout/rx_core.gds
 	$(PYTHON_EXE) layout/rx_core_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/rx_core_layout.png
+
+# datasheet plots for doc/, from the stand-in's runs at tt (the PNGs are committed)
+PLOT_BENCHES := sp_tx sp_rx p1db harm stress settle
+plots: netlist standin extract seq venv
+	@set -e; for b in $(PLOT_BENCHES); do \
+	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
+	$(PYTHON) scripts/datasheet_plots.py --limits signoff/mikstak.limits.toml \
+	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
