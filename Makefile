@@ -27,6 +27,7 @@ BENCHES := sp_tx sp_rx p1db harm stress deadtime settle powerup power mismatch s
 all: netlist standin extract bench
 
 include logic/seq.mk
+include logic/flow.mk
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -89,7 +90,7 @@ bench: netlist standin extract seq venv
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
 # list (SIGNOFF FAIL) stops the run as the sign-off's does.
-test: netlist standin extract seq venv
+test: netlist standin extract seq venv $(SEQ_FLOW)
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/rx_core.toml
 	$(SIGNOFF) run signoff/standin.toml

@@ -136,3 +136,12 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 - **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.52 to 0.77 V over the corners (0.766 V at ss_cold, `boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
 - **The boost leg's runs under the sign-off's tub junctions.** `boost_pd`, `boost_brownout` (4 minutes each) and `boost_hold` (2 minutes) do not finish at tt under the kit's models (15:14 to 15:18 UTC); the sign-off runs their stretch rows at tt alone, and its goals are pending with 'tool:' reasons.
 - **P1dB is a bound.** No corner compresses by 26 dBm, and the transient stops above it (see above).
+
+## Sequencer flow
+
+`make flow` takes `rtl/seq_bbm.sv` through the stock OpenROAD flow (`logic/flow.sh`, `logic/config.mk`, `logic/seq_bbm.sdc`) into `build/flow`, and the `seq_flow` bench (`logic/seq_flow.sh`) times the routed database at the flow's slow and fast Liberty corners, one at a time. Two things failed while the bench was written:
+
+| failed | cause | fix |
+|---|---|---|
+| openroad stopped on signal 11 in `sta::max_fanout_violation_count` | in OpenROAD 26Q2 the count crashes unless a fanout report has run in the session first (seen, not traced further) | `logic/seq_flow.tcl` runs `report_check_types -max_slew -max_capacitance -max_fanout` first, which also shows that each limit exists |
+| the parasitics check found one unannotated driver, `clkload0/X` | the clock tree's dummy loads have an output with no net, so `6_final.spef` holds nothing for it | an unannotated driver passes only when it drives no net |
