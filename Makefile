@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/seq_bbm.spice
 JUNCTIONS := build/standin/standin_diode_pw2dn.spice build/standin/standin_diode_ps2dn.spice
 STANDIN := $(JUNCTIONS) $(NETLISTS:build/netlist/%=build/standin/%) build/standin/rx_core_tubs.spice
 BENCHES := sp_tx sp_rx p1db harm stress deadtime settle powerup power mismatch seq_sim \
-           boost_pd boost_brownout boost_hold
+           boost_pd boost_brownout boost_hold model seq_flow
 
 .PHONY: all venv netlist standin extract bench test clean layout layout-png plots
 all: netlist standin extract bench
@@ -83,18 +83,28 @@ $(EXTRACTED): build/extracted/rx_core.spice scripts/rx_core_extraction.py
 	python3 scripts/rx_core_extraction.py $< -o $@
 
 # EACH BENCH AT TT, ON THE STAND-IN
-bench: netlist standin extract seq venv
+bench: netlist standin extract seq venv $(SEQ_FLOW)
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
 # list (SIGNOFF FAIL) stops the run as the sign-off's does.
-test: netlist standin extract seq venv $(SEQ_FLOW)
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/rx_core.toml
+test: netlist standin extract seq venv
+	$(MAKE) --no-print-directory -j3 -Otarget test-first
 	$(SIGNOFF) run signoff/standin.toml
 	$(SIGNOFF) run signoff/mikstak.toml
+
+# the tests, the RX core's own run and the sequencer's flow side by side: none reads what
+# another writes, and together they keep three of the eight cores busy for about 3 minutes
+.PHONY: test-first test-python test-rx-core
+test-first: test-python test-rx-core $(SEQ_FLOW)
+
+test-python: | venv
+	$(PYTHON) -m pytest -q tests
+
+test-rx-core: netlist extract
+	$(SIGNOFF) run signoff/rx_core.toml
 
 clean:
 	rm -rf build
@@ -136,3 +146,13 @@ plots: netlist standin extract seq venv
 	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
 	$(PYTHON) scripts/datasheet_plots.py --limits signoff/mikstak.limits.toml \
 	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
+
+# THE DATASHEET'S TABLES, FROM THE LAST make test (build/signoff/mikstak and standin)
+# DATASHEET_RUN names that run in the datasheet; p1db's sweep ends at 26 dBm (benches/p1db.sp),
+# where a figure is a bound
+.PHONY: datasheet
+datasheet: | venv
+	@test -n "$(DATASHEET_RUN)" || { echo 'datasheet: name the run, DATASHEET_RUN="..."' >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py --limits signoff/mikstak.limits.toml \
+	  --signoff build/signoff/mikstak --standin build/signoff/standin \
+	  --signoff-run "$(DATASHEET_RUN)" --standin-run "$(DATASHEET_RUN)" --bound p1db=26 doc/datasheet.md

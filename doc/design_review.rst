@@ -225,8 +225,9 @@ nothing was simulated for it.
        are goals on stretch rows of the project's own (``doc/design-notes.md``). The
        brown-out's junction figure at ss_hot, 0.547 V before and 0.556 V
        after (0.52 to 0.77 V over the corners), comes from the arms turning
-       off at VDDH 1.8 V under 18 dBm, not from the boost (still open,
-       ``signoff/pending``).
+       off at VDDH 1.8 V under 18 dBm, not from the boost. It lies outside
+       the supply range and is a stated restriction of the datasheet's
+       operating conditions (``doc/datasheet.md``).
    * - V2
      - The boost leg has no time limit outside WAKE. In a brown-out between
        the shifters' working level and supply-good's trip, or with PD low and

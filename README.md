@@ -34,35 +34,13 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
 
 ## Results
 
-Every spec figure below comes from CI's run of `make test` on a clean clone of 2026-12-23 (commit ddff308), started 14:27 UTC on this 8-core machine (38 minutes): the RX core's `signoff run signoff/rx_core.toml` (under 2 minutes, SIGNOFF PASS: DRC, LVS, extraction, its row and its planted fault), the stand-in's `signoff run signoff/standin.toml` (11 minutes; 16 of 20 rows met, the four others not built) and the sign-off's `signoff run signoff/mikstak.toml` (25 minutes, SIGNOFF OPEN). The boost rows come from `signoff sim signoff/standin.toml boost_pd boost_brownout boost_hold` (15:18 to 15:24 UTC), since that CI run did not yet run those benches (`doc/design-notes.md`). "No figure" means the bench could not finish under the kit's tub junctions.
+The datasheet, `doc/datasheet.md`, gives every row of the specification with its least, typical and greatest figure over the five corners in both configurations, the model beside the benches at each corner, the sequencer's routed timing and the main curves. Its tables come from CI's `make test` on a clean clone of commit 1296bb6, 2026-12-23 21:01 to 21:47 UTC, on this 8-core machine:
 
-Views: every switch row simulates the whole IP with the RX core as its extraction (Magic's netlist, capacitance only, its tubs' junctions in the level above) and every other block from its schematic; rx_stack_ron is the RX core alone, extracted; seq_failures is the sequencer's RTL and its synthesised netlist in Icarus.
+- `signoff run signoff/rx_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, rx_stack_ron 7.72 ohm at tt and 13.58 ohm at ss_hot against 14, and its planted layout fault).
+- `signoff run signoff/standin.toml` (16 minutes): all 20 rows met at every corner they name, and the four boost goals; SIGNOFF PASS, which for the stand-in is not a sign-off.
+- `signoff run signoff/mikstak.toml` (26 minutes): SIGNOFF OPEN. tx_il, rx_il, tx_rx_iso, power_tx, power_rx and model_rx_il are met, with figures 0.0005 to 0.02 dB (0.26 uW) off the stand-in's, and stay pending with a 'tool:' reason for that; the sequencer's four rows are met; the large-signal and switching benches cannot finish under the kit's tub junctions, and their rows are pending with the stand-in's figures. The three planted faults (the dead time skipped in the sequencer, the TX series width's dropped zero, the blocking capacitor's array count) are each caught.
 
-| row | limit | view | sign-off, tt | stand-in, tt | stand-in, worst corner | status |
-|---|---|---|---|---|---|---|
-| tx_il, TX to ANT loss | <= 1.3 dB | extracted RX core | 0.777 dB | 0.764 dB | 1.019 dB, ss_hot (sign-off 1.033) | met in both; pending (tool): figures differ |
-| rx_il, ANT to RX loss | <= 2.0 dB | extracted RX core | 1.380 dB | 1.364 dB | 1.835 dB, ss_hot (sign-off 1.853) | met in both; pending (tool): figures differ |
-| tx_rx_iso, TX to RX isolation | >= 25 dB (stretch 35) | extracted RX core | 42.575 dB | 42.561 dB | 39.219 dB, ss_hot (sign-off 39.235) | met in both, stretch met; pending (tool): figures differ |
-| tx_rx_iso_substrate | reported | extracted RX core | 42.50 dB | 42.47 dB | 39.06 dB, ss_hot | reported |
-| ip1db, TX input P1dB | >= 18 dBm (stretch 21) | extracted RX core | no figure | >= 26 dBm (bound) | >= 26 dBm (bound), every corner | pending (tool) |
-| ip1db_tt | >= 18 dBm | extracted RX core | no figure | >= 26 dBm (bound) | tt only | pending (tool) |
-| ip1db_substrate | reported | extracted RX core | no figure | >= 26 dBm (bound) | >= 26 dBm (bound) | reported |
-| h2 at 14 dBm | <= -40 dBc | extracted RX core | no figure | -54.9 dBc | -44.7 dBc, ss_cold | pending (tool) |
-| h3 at 14 dBm | <= -40 dBc | extracted RX core | no figure | -68.5 dBc | -61.5 dBc, ss_cold | pending (tool) |
-| rx_settle | <= 1000 ns | extracted RX core | no figure | 636 ns | 902 ns, ss_hot | pending (tool) |
-| power_tx, power_rx | <= 130 uW at tt | extracted RX core | 53.23 uW, 53.33 uW | 53.49 uW, 53.48 uW | tt only | met in both; pending (tool): figures differ |
-| dead_time | >= 10 ns | extracted RX core | no figure | 33.8 ns | 17.5 ns, ss_hot | pending (tool) |
-| stack_share at 18 dBm | <= 1.4 | extracted RX core | no figure | 1.070 | 1.091, ff_cold | pending (tool) |
-| junction_fwd at 18 dBm | <= 0.3 V | extracted RX core | no figure | -0.775 V (reverse) | -0.564 V, ss_hot | pending (tool) |
-| startup_overlap | <= 0 ns | extracted RX core | no figure | 0 ns | 0 ns, every corner | pending (tool) |
-| startup_junction | <= 0.3 V | extracted RX core | no figure | 0.123 V | 0.266 V, ss_cold | pending (tool) |
-| rx_stack_vdg_spread (mismatch, 10 samples) | reported, <= 1.4 | extracted RX core | no figure | 1.063 (3 sigma) | tt only | reported |
-| seq_failures | 0 | logic | 0 | 0 | no corners | met |
-| rx_stack_ron (`signoff/rx_core.toml`) | <= 14 ohm | RX core alone, extracted | 7.72 ohm | not needed: the bench holds no tub junction (they sit in the level above) | sign-off 13.58 ohm, ss_hot | met (SIGNOFF PASS) |
-| boost_pd_mid_dip, boost_pd_junction, boost_brownout_mid_dip, boost_hold_current (the project's own goals: 0.1 V, 0.3 V, 0.1 V, 30 uA) | | extracted RX core | no figure | 0.009 V, -0.276 V, 0.012 V, 8.7 uA | 0.012 V ff_hot, -0.049 V ss_hot, 0.057 V ff_cold, 10.1 uA ff_cold | met on the stand-in; pending (tool) in the sign-off |
-| model_rx_il, seq_setup_slack, seq_hold_slack, seq_violations | | | not built | not built | | pending |
-
-P1dB is the sweep's top: at 26 dBm the gain has dropped only 0.05 to 0.19 dB, and above it the TX series tub's junction to the substrate conducts and ngspice's step collapses (`doc/design-notes.md`). The stand-in meets every binding row at all five corners. The design notes set the extracted RX core against its schematic at tt, and they and the review table (`doc/review.md`) give the runs behind each finding.
+Views: every switch row simulates the whole IP with the RX core as its extraction (Magic's netlist, capacitance only, its tubs' junctions in the level above) and every other block from its schematic; rx_stack_ron is the RX core alone, extracted; model_rx_il sets the model against that whole-switch simulation; the sequencer rows are its RTL and gate netlist in Icarus and its routed layout in OpenROAD. P1dB is the sweep's top: at 26 dBm the gain has dropped only 0.05 to 0.19 dB, and above it the TX series tub's junction to the substrate conducts and ngspice's step collapses (`doc/design-notes.md`). The design notes set the extracted RX core against its schematic at tt, and they and the review table (`doc/review.md`) give the runs behind each finding.
 
 ## Use
 
@@ -77,7 +55,7 @@ make test   # the post-script tests, the RX core's own run (DRC, LVS, extraction
 
 Both build their own Python environment in `build/venv` from `requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib, pytest), with its caches in `build/`, so an empty HOME serves. `.ci/run` calls `make test` and prints `signoff/pending`; `make test` stops on any run of the three that ends in SIGNOFF FAIL, the stand-in's included.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic, netgen and KLayout (the RX core's layout, DRC, LVS and extraction) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic, netgen and KLayout (the RX core's layout, DRC, LVS and extraction), OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
 
 Other targets, outside CI:
 
@@ -86,6 +64,8 @@ Other targets, outside CI:
 | `make rs-check` | sp_tx and sp_rx at tt with the stand-in's junctions at rs = 0 and at the library's value |
 | `make crossings` | block benches and S-parameters at the crossings of the specification's ranges |
 | `make layout`, `make extract`, `make layout-png` | the RX core in Magic; its extraction as the benches simulate it; its picture |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (also a prerequisite of `make test`) |
+| `make plots` | the stand-in's benches at tt and the datasheet's curves in `doc/` |
 
 ## Two configurations
 
@@ -98,9 +78,10 @@ The sign-off, `signoff/mikstak.toml`, simulates the kit's combined models. Those
 | `xschem/` | leaf cells, the sources of the netlists (`make netlist`) |
 | `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic) |
 | `ip/rx_core_tubs.spice` | the drawn RX core's tub junctions, in the level above the core |
-| `rtl/seq_bbm.sv`, `logic/` | the sequencer and its synthesis (`make seq`) |
+| `rtl/seq_bbm.sv`, `logic/` | the sequencer, its synthesis (`make seq`) and its OpenROAD flow and timing bench (`make flow`, `seq_flow`) |
+| `model/` | the closed-form model of loss, isolation, compression and noise, and its bench (`python3 -m model`) |
 | `layout/` | the RX core drawn in Magic Tcl (`make layout`), its picture's script |
 | `benches/` | whole-switch benches, block benches, post scripts |
-| `scripts/` | the sequencer's transistor netlist and nodesets, the stand-in's junction copies, the RX core's extraction as simulated |
+| `scripts/` | the sequencer's transistor netlist and nodesets, the stand-in's junction copies, the RX core's extraction as simulated, the datasheet's curves and tables |
 | `signoff/` | the two configurations, their shared benches, the RX core's analog configuration, the locked limits, the pending list |
-| `doc/` | design notes, the review table, the design review record, the layout picture |
+| `doc/` | the datasheet and its curves, design notes, the review table, the design review record, the layout picture |

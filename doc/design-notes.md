@@ -133,7 +133,7 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 
 - **R2 ripple on the TX series device.** Its Vgs ripple is 4.0 to 9.2 % and its Vbs ripple 17.4 to 24.5 % of the swing at 18 dBm, against the plan's 2 %. The body follows the swing only through the device's own junction and depletion capacitance and is pulled toward ground through its tub junction in series with the tub's junction to the substrate; the gate ripple comes through its capacitance to this lagging body. H2 tracks the ripple, from -61.3 dBc at ff_cold to -44.7 dBc at ss_cold. A bootstrap capacitor large enough for 2 % (about 10 pF from body to source and drain) would load ANT in receive, so it was not tried.
 - **R8 ripple on the TX shifter's output.** 0.21 to 0.28 V at 18 dBm and 0.30 to 0.39 V at 21 dBm, against 0.2 V at 21 dBm. About 2 pF from g_txs to VDDH (87 ohm at 915 MHz, about 3 ns more on the gate edge) should fix it; not tried yet.
-- **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.52 to 0.77 V over the corners (0.766 V at ss_cold, `boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); keeping a shunt on hard enough at low VDDH, or a spec row for brown-outs under RF, is not decided (`signoff/pending`).
+- **Brown-out junction.** A VDDH dip to 1.8 V under 18 dBm forward-biases the TX series body's junction to tx_i by 0.52 to 0.77 V over the corners (0.766 V at ss_cold, `boost_brownout`): the arms turn off and the shunt's gate at 1.8 V cannot hold the port. It is outside the supply range and is not the boost's doing (V1 is fixed); the datasheet states it as a restriction of the operating conditions (RF power off before VDDH leaves its range), since keeping a shunt on hard enough at low VDDH would need a gate drive the switch supply cannot give there.
 - **The boost leg's runs under the sign-off's tub junctions.** `boost_pd`, `boost_brownout` (4 minutes each) and `boost_hold` (2 minutes) do not finish at tt under the kit's models (15:14 to 15:18 UTC); the sign-off runs their stretch rows at tt alone, and its goals are pending with 'tool:' reasons.
 - **P1dB is a bound.** No corner compresses by 26 dBm, and the transient stops above it (see above).
 
@@ -145,3 +145,10 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 |---|---|---|
 | openroad stopped on signal 11 in `sta::max_fanout_violation_count` | in OpenROAD 26Q2 the count crashes unless a fanout report has run in the session first (seen, not traced further) | `logic/seq_flow.tcl` runs `report_check_types -max_slew -max_capacitance -max_fanout` first, which also shows that each limit exists |
 | the parasitics check found one unannotated driver, `clkload0/X` | the clock tree's dummy loads have an output with no net, so `6_final.spef` holds nothing for it | an unannotated driver passes only when it drives no net |
+
+## The model
+
+The model bench (`python3 -m model`) fits the seed design's RF-floated device at each corner from an op of each switch device alone, and each node's remaining load to ground from an AC run of each arm alone, then joins the arms between three 50 ohm ports (`doc/datasheet.md` gives the equations and the figures at every corner). Its ANT-to-RX loss is within 0.025 dB of the whole switch's with the extracted core at the five corners on the stand-in (`signoff sim signoff/standin.toml model`, 2026-12-23 20:27 to 20:31 UTC: 0.0130 dB at tt, worst 0.0233 dB at ss_hot) and 0.0136 dB at tt on the sign-off. What failed on the way:
+
+- **The model's P1dB was 21.5 dBm at tt** against the stand-in's sweep, which does not compress by 26 dBm. The first limit for the on TX series device was its saturation current at Vgs = VDDH/2 (73 mA at tt). Its gate is floated, so it rides the mean of drain and source, and the channel pinches off at the drain end only when half the swing takes the gate-drain voltage below threshold. The limit is now 2 (VDDH/2 - V_th) of drain-source swing, 32.1 dBm at tt, and the first limit met at tt is the RX series stack's junction swing, 29.0 dBm.
+- **The model's isolation is 3 dB optimistic** (45.7 against 42.6 dB at tt). The seed's off device has no gate-to-body capacitance and no load on the stack's inner nodes, and the node loads fitted from AC sit only at the arms' ends. Isolation is not a row the model answers for; we report it beside the bench's.

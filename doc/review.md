@@ -18,7 +18,7 @@ Each finding of the reviews, where the project tests it, and its figure. Unless 
 | F3 records ended before the floated nodes settled | `stress`, `harm`, `p1db`, `mismatch` at reltol 1e-5, records read from 300 ns; each checked by a run twice as long at tt | share_max 1.03863 in both records, H2 and H3 equal within 0.0001 dB, each P1dB step's gain within 0.005 dB; mean mid 1.6452 V at 18 dBm | met; P1dB is a bound (26 dBm, the sweep's top) |
 | F4 dead time taken at the logic | `deadtime` at the series devices' gate-to-channel voltage, 11 arm changes over TXEN and PD edges, sequencer acting | 48.0 ns at tt, 36.0 ns at ss_hot (worst) | met |
 | F5 make failed on a fresh machine | `make` and `make test` build `build/venv` | CI on a clean clone with an empty HOME | met |
-| V1 boost leg turns on ahead of the divider | `boost_pd` (1 us PD pulse in transmit, 18 dBm), `boost_brownout` (VDDH to 1.8 V for 4 us), stretch rows boost_pd_mid_dip, boost_pd_junction and boost_brownout_mid_dip with their goals, in both configurations; `level_shifter_bias` block bench | runs of 2026-12-23 at ss_hot: mid's dip after the boost turns on 0.554 V before the fix, 0.008 V after (0.577 and 0.009 V at tt); junction -0.015 V across the PD pulse; in the brown-out mid stays 0.096 V above VDDH/2 (0.255 V below it before) | fixed: every bound met at the five corners with the extracted core (`signoff sim` on the stand-in, 15:18 to 15:24 UTC; `doc/design-notes.md`); in the sign-off the goals are 'tool:' pending, as the benches cannot finish at tt; the brown-out's junction figure, 0.52 to 0.77 V, from the arms turning off at VDDH 1.8 V under 18 dBm, is open (`signoff/pending`) |
+| V1 boost leg turns on ahead of the divider | `boost_pd` (1 us PD pulse in transmit, 18 dBm), `boost_brownout` (VDDH to 1.8 V for 4 us), stretch rows boost_pd_mid_dip, boost_pd_junction and boost_brownout_mid_dip with their goals, in both configurations; `level_shifter_bias` block bench | runs of 2026-12-23 at ss_hot: mid's dip after the boost turns on 0.554 V before the fix, 0.008 V after (0.577 and 0.009 V at tt); junction -0.015 V across the PD pulse; in the brown-out mid stays 0.096 V above VDDH/2 (0.255 V below it before) | fixed: every bound met at the five corners with the extracted core (`signoff sim` on the stand-in, 15:18 to 15:24 UTC; `doc/design-notes.md`); in the sign-off the goals are 'tool:' pending, as the benches cannot finish at tt; the brown-out's junction figure, 0.52 to 0.77 V, from the arms turning off at VDDH 1.8 V under 18 dBm, is outside the supply range and stated as a restriction in the datasheet's operating conditions (`doc/datasheet.md`) |
 | V2 boost current unbounded outside WAKE | `seq_sim` (CLK held low after power-up; held brown-out), `boost_hold` (VDDH at 2.2 V), stretch row boost_hold_current with its goal (30 uA); `powerup` | seq_sim 0 failures (40 before the fix on the power-up case); VDDH current 772 uA at tt before, 8.7 uA after, 7.6 to 10.1 uA over the corners (the same with the extracted core, 15:18 to 15:24 UTC); startup_junction 0.269 V at ss_cold, 0.145 V at tt | fixed; the sign-off's goal is 'tool:' pending |
 | L1 drawn shifter out of date with its schematic | `signoff run signoff/rx_core.toml` (LVS) | the missing Cdelay and the keeper's L 1 um found; after the fix, LVS matches | met |
 | L2 Magic's well capacitances beside the level above's junctions | `scripts/rx_core_extraction.py` in `make extract` | 8 capacitors, 2.52 pF, removed; 8.62 of 11.15 pF kept | met |

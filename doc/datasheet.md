@@ -1,0 +1,151 @@
+# Mikstak datasheet
+
+Mikstak is a single-pole double-throw transmit/receive switch IP for 915 MHz (the 902 to 928 MHz band) in SKY130, built for the radio of a wearable patient monitor. It connects a power amplifier at TX or a low-noise amplifier at RX to one antenna port, ANT, and handles 18 dBm at the TX port. Every switch device is an nfet_g5v0d10v5 in its own deep n-well with its gate, body and well floated through res_high_po resistors, and the receive and shunt arms are stacks of three devices with graded compensation capacitors, so the off devices share the RF swing. The IP contains its DC blocks, a mid-supply divider with a wake boost, level shifters from the logic supply to the switch supply, a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd. No external component is needed.
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| TX | RF | 50 ohm, 0 V DC | from the power amplifier; outer plate of an on-die 36 pF DC block |
+| ANT | RF | 50 ohm, 0 V DC | to the antenna; outer plate of an on-die 36 pF DC block |
+| RX | RF | 50 ohm, 0 V DC | to the low-noise amplifier; outer plate of an on-die 36 pF DC block |
+| TXEN | input | VDDL CMOS, asynchronous | 1 = transmit (TX to ANT), 0 = receive (ANT to RX) |
+| PD | input | VDDL CMOS, asynchronous | 1 = power-down: both series arms off, divider off, sequencer reset |
+| CLK | input | VDDL CMOS | 32 MHz sequencer clock |
+| VDDH | supply | 3.0 to 3.6 V | switch supply: divider, wells, level shifters, gate drive |
+| VDDL | supply | 1.62 to 1.98 V | sequencer and level shifter inputs |
+| VSS | ground | 0 V | substrate, bodies' DC return |
+
+The logic inputs drive sky130_fd_sc_hd inputs on VDDL. The supplies may come up in either order with PD low; the switch holds both series arms off until both supplies are good and the divider has settled.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDH | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -20 | 27 | 85 | C |
+| frequency | 902 | 915 | 928 | MHz |
+| available power into TX, transmit | | | 18 | dBm |
+| CLK frequency | | 32 | | MHz |
+| source and load impedance at TX, RX, ANT | | 50 | | ohm |
+
+VDDH must stay within its range while RF power is applied at TX. In a brown-out to 1.8 V under 18 dBm, supply-good resets the sequencer, both series arms turn off and the TX shunt, with only 1.8 V on its gate, cannot hold the TX port: the TX series body's junction is then forward-biased by 0.52 to 0.77 V over the corners (`boost_brownout` on the stand-in, 2026-12-23 15:18 to 15:24 UTC). The radio must remove the drive at TX before VDDH leaves its range.
+
+Every figure below holds at the five corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_hot (3.0 V, 85 C) and ff_cold (3.6 V, -20 C), with VDDL at 1.8 V, 1.62 V at the ss corners and 1.98 V at the ff corners, and the kit's resistors and capacitors at their high values at the ss corners and their low values at the ff corners.
+
+## States
+
+| PD | TXEN | path | TX series | TX shunt | RX series | RX shunt |
+|---|---|---|---|---|---|---|
+| 0 | 1 | TX to ANT | on | off | off | on |
+| 0 | 0 | ANT to RX | off | on | on | off |
+| 1 | x | none | off | on | off | on |
+
+On each TXEN edge the sequencer first turns the on series arm off, waits 4 clocks (125 ns) with both series arms off, then turns the other on. Leaving power-down it enables the divider and waits for mid before turning on the arm that TXEN asks for.
+
+## Electrical characteristics
+
+We take each figure from one of four views, and the Source column names it:
+
+- **extracted**: the whole IP in ngspice with the RX core (RX series stack, RX shunt, RX DC block and its shifter) as Magic's extraction of its layout and every other block from its schematic, under the kit's models (`signoff/mikstak.toml`).
+- **stand-in**: the same netlist with the tub junctions' series resistance at the kit's ngspice-library value (`signoff/standin.toml`). Under the kit's combined models ngspice cannot keep current balance on the floated tubs and bodies, so the large-signal benches finish only on the stand-in. Where both views give a figure they agree within 0.02 dB, and the sign-off keeps those rows open with the stand-in's figure until the two agree exactly.
+- **model**: the closed-form model of `model/`, fitted at each corner from its own device and arm simulations.
+- **logic**: the sequencer's RTL and gate netlist in Icarus, and its routed layout in OpenROAD.
+
+Min, typ and max are over the five corners; typ is tt. A ">=" figure is a bound: the stepped-power sweep ends at 26 dBm without 1 dB of compression. "No figure" means the bench cannot finish under the kit's combined models. The tables below are written by `scripts/datasheet_table.py` (`make datasheet`) from the two runs of `make test` named above them.
+
+<!-- BEGIN generated by scripts/datasheet_table.py: do not edit by hand -->
+
+Sign-off: signoff run signoff/mikstak.toml in make test on a clean clone of commit 1296bb6, 2026-12-23 21:21 to 21:47 UTC. Stand-in: signoff run signoff/standin.toml in the same make test, 21:05 to 21:21 UTC.
+
+| row | limit | unit | source | sign-off min | typ | max | stand-in min | typ | max |
+|---|---|---|---|---|---|---|---|---|---|
+| tx_il | <= 1.3 | dB | extracted RX core, rest schematic | 0.6609 | 0.7771 | 1.033 | 0.6496 | 0.7642 | 1.019 |
+| rx_il | <= 2 | dB | extracted RX core, rest schematic | 1.142 | 1.38 | 1.853 | 1.129 | 1.364 | 1.835 |
+| tx_rx_iso | >= 25 | dB | extracted RX core, rest schematic | 39.23 | 42.57 | 44.55 | 39.22 | 42.56 | 44.54 |
+| ip1db | >= 18 | dBm | extracted RX core, rest schematic | no figure | no figure | no figure | >= 26 | >= 26 | >= 26 |
+| h2 | <= -40 | dBc | extracted RX core, rest schematic | no figure | no figure | no figure | -62.58 | -54.85 | -44.66 |
+| h3 | <= -40 | dBc | extracted RX core, rest schematic | no figure | no figure | no figure | -73.58 | -68.52 | -61.48 |
+| rx_settle | <= 1000 | ns | extracted RX core, rest schematic | no figure | no figure | no figure | 491.2 | 636.5 | 902.1 |
+| power_tx | <= 130 | uW | extracted RX core, rest schematic | 53.23 | 53.23 | 53.23 | 53.49 | 53.49 | 53.49 |
+| power_rx | <= 130 | uW | extracted RX core, rest schematic | 53.33 | 53.33 | 53.33 | 53.48 | 53.48 | 53.48 |
+| ip1db_tt | >= 18 | dBm | extracted RX core, rest schematic | no figure | no figure | no figure | >= 26 | >= 26 | >= 26 |
+| dead_time | >= 10 | ns | extracted RX core, rest schematic | no figure | no figure | no figure | 17.52 | 33.83 | 47.77 |
+| stack_share | <= 1.4 |  | extracted RX core, rest schematic | no figure | no figure | no figure | 1.06 | 1.07 | 1.091 |
+| junction_fwd | <= 0.3 | V | extracted RX core, rest schematic | no figure | no figure | no figure | -0.9989 | -0.7755 | -0.5639 |
+| startup_overlap | <= 0 | ns | extracted RX core, rest schematic | no figure | no figure | no figure | 0 | 0 | 0 |
+| startup_junction | <= 0.3 | V | extracted RX core, rest schematic | no figure | no figure | no figure | 0.08236 | 0.1232 | 0.2655 |
+| model_rx_il | <= 0.25 | dB | model against extracted | 0.009568 | 0.01364 | 0.02377 | 0.009223 | 0.01303 | 0.02329 |
+| seq_failures | <= 0 |  | logic | 0 | 0 | 0 | 0 | 0 | 0 |
+| seq_setup_slack | >= 0 | ns | logic | 3.499 | 3.499 | 3.499 | 3.499 | 3.499 | 3.499 |
+| seq_hold_slack | >= 0 | ns | logic | 0.224 | 0.224 | 0.224 | 0.224 | 0.224 | 0.224 |
+| seq_violations | <= 0 |  | logic | 0 | 0 | 0 | 0 | 0 | 0 |
+| ip1db_stretch | >= 21 (stretch) | dBm | extracted RX core, rest schematic | no figure | no figure | no figure | >= 26 | >= 26 | >= 26 |
+| tx_rx_iso_stretch | >= 35 (stretch) | dB | extracted RX core, rest schematic | 39.23 | 42.57 | 44.55 | 39.22 | 42.56 | 44.54 |
+| ip1db_substrate | >= 18 (stretch) | dBm | extracted RX core, rest schematic | no figure | no figure | no figure | >= 26 | >= 26 | >= 26 |
+| tx_rx_iso_substrate | >= 25 (stretch) | dB | extracted RX core, rest schematic | 39.1 | 42.5 | 44.53 | 39.06 | 42.47 | 44.51 |
+| rx_stack_vdg_spread | <= 1.4 (stretch) |  | extracted RX core, rest schematic | no figure | no figure | no figure | 1.062 | 1.063 | 1.063 |
+
+The model beside the benches at each corner (losses and isolation in dB, the benches' from the same run):
+
+| corner (stand-in) | model TX loss | sp_tx | model RX loss | simulated RX loss | error | model isolation | sp_tx isolation | model P1dB (dBm) | model NF |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.731 | 0.7642 | 1.377 | 1.364 | 0.0130 | 45.66 | 42.56 | 29.0 | 1.377 |
+| ss_hot | 0.992 | 1.019 | 1.858 | 1.835 | 0.0233 | 41.90 | 39.22 | 24.9 | 1.858 |
+| ss_cold | 0.882 | 0.9092 | 1.661 | 1.639 | 0.0224 | 43.25 | 40.55 | 23.6 | 1.661 |
+| ff_hot | 0.844 | 0.876 | 1.557 | 1.541 | 0.0163 | 44.41 | 41.03 | 28.6 | 1.557 |
+| ff_cold | 0.615 | 0.6496 | 1.138 | 1.129 | 0.0092 | 48.08 | 44.54 | 29.8 | 1.138 |
+
+| corner (sign-off) | model TX loss | sp_tx | model RX loss | simulated RX loss | error | model isolation | sp_tx isolation | model P1dB (dBm) | model NF |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.742 | 0.7771 | 1.393 | 1.380 | 0.0136 | 45.67 | 42.57 | 29.0 | 1.393 |
+| ss_hot | 1.004 | 1.033 | 1.877 | 1.853 | 0.0238 | 41.91 | 39.23 | 24.9 | 1.877 |
+| ss_cold | 0.894 | 0.9221 | 1.679 | 1.656 | 0.0228 | 43.26 | 40.57 | 23.6 | 1.679 |
+| ff_hot | 0.853 | 0.8885 | 1.573 | 1.556 | 0.0165 | 44.42 | 41.04 | 28.6 | 1.573 |
+| ff_cold | 0.623 | 0.6609 | 1.152 | 1.142 | 0.0096 | 48.09 | 44.55 | 29.7 | 1.152 |
+
+<!-- END generated by scripts/datasheet_table.py -->
+
+## Sequencer
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`, platform sky130hd) and timed on its routed database with the flow's parasitics at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5 % derate on every delay (`seq_flow`). The fast Liberty is the kit's highest supply, 30 mV below the 1.98 V end of VDDL. The asynchronous inputs (TXEN, PD and supply-good's outputs) are synchronised or clear the registers, so they carry a 5 ns bound of their own and no hold check; that bound gives the worst setup slack, and the register-to-register paths have about 14.5 ns. The table above gives the slack and the violations (routed DRC, antenna, maximum slew, capacitance and fanout) of the run it names.
+
+## Curves
+
+The curves are drawn from the stand-in at tt with the extracted RX core by `scripts/datasheet_plots.py` (`make plots`), runs of 2026-12-23 20:15 to 20:21 UTC on commit 1b3564f. Each PNG names its runs in its metadata.
+
+![S-parameters](plot_sparams.png)
+
+Transmit-mode insertion loss (S21, TX to ANT) and isolation (S31, TX to RX) against frequency, and the receive-mode insertion loss (ANT to RX). At 915 MHz: 0.764 dB, 42.56 dB and 1.364 dB.
+
+![Compression](plot_compression.png)
+
+Output power at ANT and gain against available power at TX, per settled step of the `p1db` bench. The gain falls 0.13 dB from 8 to 26 dBm, so the input 1 dB compression point lies above 26 dBm, the sweep's top. Above it the TX series tub's junction to the substrate conducts on the negative peaks and ngspice's step collapses (`doc/design-notes.md`).
+
+![Harmonics](plot_harmonics.png)
+
+Second and third harmonics at ANT against available power at TX, from the same steps. The `harm` bench gives -54.85 dBc and -68.52 dBc at 14 dBm; at 18 dBm, interpolated between the 16 and 20 dBm steps, -49.8 dBc and -61.8 dBc. H2 reaches -40 dBc between 24 and 25 dBm.
+
+![Stack share](plot_stack_share.png)
+
+Drain-source swing of each off stacked device over an even share of its stack's swing, transmit mode, at 18 and 21 dBm (`stress`). The worst is the TX shunt device nearest the return, 1.070 at 18 dBm.
+
+![RX settling](plot_rx_settle.png)
+
+ANT-to-RX loss of a small tone against time after TXEN falls (`settle`): within 0.5 dB of its final value after 636.5 ns.
+
+![RX core layout](rx_core_layout.png)
+
+The RX core as drawn in Magic (`layout/rx_core.tcl`, `make layout-png`): three RX series devices in their own deep n-wells with their compensation capacitors, the RX shunt device, the RX port's DC block and return capacitors, and the gate shifter, 1.49e5 um^2.
+
+## The model
+
+The model (`model/`) holds each switch device as the seed design's RF-floated device ("A 900-MHz 30-dBm bulk CMOS transmit/receive switch using stacking architecture, high substrate isolation and RF floated body", section 2, equations 2 to 4): the on impedance is R_on beside C_G and C_B, the off impedance C_G and C_ds beside C_B, where C_G is the series of the gate overlaps and C_B the series of the drain and source junctions. At each corner the model bench fits:
+
+- R_on, C_G, C_B and C_ds of every switch device from an op of that device alone at its bias in the switch (source and drain at mid, body at VSS, gate at VDDH or VSS), and the compensation, return and blocking capacitors from an op of each capacitor,
+- each node's load to ground that the equations do not hold (the tubs' junctions through the floated bodies, the gate resistors, wiring and the extracted capacitance of the drawn core) from an AC run of each arm alone, as its Pi equivalent less the arm's equations.
+
+The arms and blocks are then joined as a network between three 50 ohm ports. The compression point is the available power at which the first of three limits is met: an off device of the RX series stack or of the TX shunt stack swings 2 (VDDH/2 + 0.3 V), which forward-biases a junction by 0.3 V, or 2 (V_th + VDDH/2), which turns its floated gate on; or the on TX series device swings 2 (VDDH/2 - V_th), at which its channel pinches off at the drain end. The off stacks' shares come from the same network. The noise figure of the passive switch equals its loss.
+
+The model agrees with the simulated ANT-to-RX loss of the whole switch with the extracted core within 0.025 dB at every corner, in both configurations. Its isolation is about 3 dB above the bench's, because the seed's off device leaves out the gate-to-body capacitance and the loads of the stack's inner nodes. Its P1dB is the power at which the first limit is met, so it is conservative: 23.6 to 29.8 dBm over the corners, where the stand-in's sweep does not compress by 1 dB up to 26 dBm at any corner.
