@@ -32,7 +32,7 @@ The logic inputs drive sky130_fd_sc_hd inputs on VDDL. The supplies may come up 
 
 VDDH must stay within its range while RF power is applied at TX. In a brown-out to 1.8 V under 18 dBm, supply-good resets the sequencer, both series arms turn off and the TX shunt, with only 1.8 V on its gate, cannot hold the TX port: the TX series body's junction is then forward-biased by 0.52 to 0.77 V over the corners (`boost_brownout` on the stand-in, 2026-12-23 15:18 to 15:24 UTC). The radio must remove the drive at TX before VDDH leaves its range.
 
-Every figure below holds at the five corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_hot (3.0 V, 85 C) and ff_cold (3.6 V, -20 C), with VDDL at 1.8 V, 1.62 V at the ss corners and 1.98 V at the ff corners, and the kit's resistors and capacitors at their high values at the ss corners and their low values at the ff corners.
+The figures below are taken at the five corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_hot (3.0 V, 85 C) and ff_cold (3.6 V, -20 C), with VDDL at 1.8 V, 1.62 V at the ss corners and 1.98 V at the ff corners, and the kit's resistors and capacitors at their high values at the ss corners and their low values at the ff corners.
 
 ## States
 
@@ -46,7 +46,7 @@ On each TXEN edge the sequencer first turns the on series arm off, waits 4 clock
 
 ## Electrical characteristics
 
-We take each figure from one of four views, and the Source column names it:
+We take each figure from one of four views, named by the table's column groups (sign-off, stand-in) and its Source column:
 
 - **extracted**: the whole IP in ngspice with the RX core (RX series stack, RX shunt, RX DC block and its shifter) as Magic's extraction of its layout and every other block from its schematic, under the kit's models (`signoff/mikstak.toml`).
 - **stand-in**: the same netlist with the tub junctions' series resistance at the kit's ngspice-library value (`signoff/standin.toml`). Under the kit's combined models ngspice cannot keep current balance on the floated tubs and bodies, so the large-signal benches finish only on the stand-in. Where both views give a figure they agree within 0.02 dB, and the sign-off keeps those rows open with the stand-in's figure until the two agree exactly.
