@@ -25,6 +25,9 @@ fail() {
   exit 1
 }
 
+# ORFS's own make runs its steps one after another: a -j from a calling make (make test runs
+# the flow beside other jobs) reaches it through MAKEFLAGS and breaks its step order
+unset MAKEFLAGS MFLAGS MAKELEVEL
 start=$(date +%s)
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/logic/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
