@@ -145,6 +145,7 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 |---|---|---|
 | openroad stopped on signal 11 in `sta::max_fanout_violation_count` | in OpenROAD 26Q2 the count crashes unless a fanout report has run in the session first (seen, not traced further) | `logic/seq_flow.tcl` runs `report_check_types -max_slew -max_capacitance -max_fanout` first, which also shows that each limit exists |
 | the parasitics check found one unannotated driver, `clkload0/X` | the clock tree's dummy loads have an output with no net, so `6_final.spef` holds nothing for it | an unannotated driver passes only when it drives no net |
+| ORFS stopped with "No rule to make target 2_1_floorplan.sdc" in CI | `make test` ran the flow beside the tests and the RX core's run with -j3, and the jobserver reached ORFS's own make through MAKEFLAGS | `logic/flow.sh` unsets MAKEFLAGS before it calls ORFS; `make -j3 flow` on a clean clone then finished in 87 s |
 
 ## The model
 
@@ -152,4 +153,3 @@ The model bench (`python3 -m model`) fits the seed design's RF-floated device at
 
 - **The model's P1dB was 21.5 dBm at tt** against the stand-in's sweep, which does not compress by 26 dBm. The first limit for the on TX series device was its saturation current at Vgs = VDDH/2 (73 mA at tt). Its gate is floated, so it rides the mean of drain and source, and the channel pinches off at the drain end only when half the swing takes the gate-drain voltage below threshold. The limit is now 2 (VDDH/2 - V_th) of drain-source swing, 32.1 dBm at tt, and the first limit met at tt is the RX series stack's junction swing, 29.0 dBm.
 - **The model's isolation is 3 dB optimistic** (45.7 against 42.6 dB at tt). The seed's off device has no gate-to-body capacitance and no load on the stack's inner nodes, and the node loads fitted from AC sit only at the arms' ends. Isolation is not a row the model answers for; we report it beside the bench's.
-| ORFS stopped with "No rule to make target 2_1_floorplan.sdc" in CI | `make test` ran the flow beside the tests and the RX core's run with -j3, and the jobserver reached ORFS's own make through MAKEFLAGS | `logic/flow.sh` unsets MAKEFLAGS before it calls ORFS; `make -j3 flow` on a clean clone then finished in 87 s |
