@@ -87,8 +87,12 @@ def device_parameters(op):
         "c_ds": abs(off["cds"]),
         "v_th": off["vth"],
         "v_th_on": on["vth"],
-        "width_um": None,
     }
+
+
+def geometry_key(geometry):
+    """A deck-safe name for a capacitor geometry such as 'w=30 l=30'."""
+    return geometry.replace("=", "").replace(" ", "_").replace(".", "p")
 
 
 def fit(work, header, cells_path, root, vdd, f0):
@@ -102,12 +106,11 @@ def fit(work, header, cells_path, root, vdd, f0):
     for found in [c for arm in arms.values() for group in arm["compensation"] for c in group] \
             + [c for arm in arms.values() for c in arm["return"]] \
             + [c for group in blocking.values() for c in group]:
-        cap_geometries[found[3].replace("=", "").replace(" ", "_").replace(".", "p")] = found[3]
+        cap_geometries[geometry_key(found[3])] = found[3]
     ops, unit_caps = blocks.device_op(work, header, cells_path, geometries, cap_geometries)
 
     def farads(group):
-        return sum(unit_caps[c[3].replace("=", "").replace(" ", "_").replace(".", "p")] * c[4]
-                   for c in group)
+        return sum(unit_caps[geometry_key(c[3])] * c[4] for c in group)
 
     params = {"vdd": vdd, "f0": f0, "arms": {}}
     for key, arm in arms.items():
