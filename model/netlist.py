@@ -57,7 +57,7 @@ def number(text):
 
 
 def switch_devices(cell):
-    """Switch devices of a cell: (name, drain, gate, source, body, geometry text)."""
+    """Switch devices of a cell: (name, drain, gate, source, body, geometry text, width in um)."""
     found = []
     for line in cell[1]:
         name, nodes, model, parameters = instance(line)
@@ -66,7 +66,7 @@ def switch_devices(cell):
         geometry = " ".join(f"{k}={v}" for k, v in parameters.items() if k not in ("mult", "m"))
         if parameters.get("m", "1") != "1" or parameters.get("mult", "1") != "1":
             raise NetlistError(f"{name}: a multiplied switch device is not modelled")
-        found.append((name, *nodes, geometry))
+        found.append((name, *nodes, geometry, number(parameters["w"])))
     return found
 
 

@@ -60,7 +60,7 @@ def arms_of(cells_text):
         across = []
         for _, upper, lower in chain:
             across.append([c for c in caps if {c[1], c[2]} == {upper, lower}])
-        arms[key] = {"devices": [(d[0], d[5]) for d, _, _ in chain], "compensation": across,
+        arms[key] = {"devices": [(d[0], d[5], d[6]) for d, _, _ in chain], "compensation": across,
                      "return": [c for c in caps if {c[1], c[2]} == {"ret", "vss"}]}
     blocks_caps = {
         "block": [c for c in netlist.capacitors(cells["dc_block"]) if {c[1], c[2]} == {"p", "n"}],
@@ -100,7 +100,7 @@ def fit(work, header, cells_path, root, vdd, f0):
     arms, blocking = arms_of(text)
     geometries = {}
     for key, arm in arms.items():
-        for k, (_, geometry) in enumerate(arm["devices"]):
+        for k, (_, geometry, _) in enumerate(arm["devices"]):
             geometries[f"{key}_{k}"] = geometry
     cap_geometries = {}
     for found in [c for arm in arms.values() for group in arm["compensation"] for c in group] \
@@ -115,10 +115,10 @@ def fit(work, header, cells_path, root, vdd, f0):
     params = {"vdd": vdd, "f0": f0, "arms": {}}
     for key, arm in arms.items():
         devices = []
-        for k, (name, geometry) in enumerate(arm["devices"]):
+        for k, (name, _, width) in enumerate(arm["devices"]):
             device = device_parameters(ops[f"{key}_{k}"])
             device["name"] = name
-            device["width_um"] = netlist.number(geometry.split("w=")[1].split()[0])
+            device["width_um"] = width
             devices.append(device)
         params["arms"][key] = {"devices": devices,
                                "compensation": [farads(g) for g in arm["compensation"]],
@@ -143,12 +143,6 @@ def fit(work, header, cells_path, root, vdd, f0):
     body, ports = ARM_DECKS["dc_block"]
     y["dc_block"] = blocks.arm_y(work, header, cells_path, "dc_block", body, ports, f0)
     params["shunts"] = shunts_from_ac(params, y)
-    params["ac_series"] = {
-        "tx_series_on": complex(-1 / y["tx_series_on"][0, 1]),
-        "tx_series_off": complex(-1 / y["tx_series_off"][0, 1]),
-        "rx_series_on": complex(-1 / y["rx_core_rx"][0, 1]),
-        "rx_series_off": complex(-1 / y["rx_core_tx"][0, 1]),
-    }
     return params
 
 
