@@ -83,9 +83,14 @@ $(EXTRACTED): build/extracted/rx_core.spice scripts/rx_core_extraction.py
 	python3 scripts/rx_core_extraction.py $< -o $@
 
 # EACH BENCH AT TT, ON THE STAND-IN
-bench: netlist standin extract seq venv $(SEQ_FLOW)
-	@set -e; for b in $(BENCHES); do \
+# $(1): the benches, one after another
+define sim_at_tt
+	@set -e; for b in $(1); do \
 	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
+endef
+
+bench: netlist standin extract seq venv $(SEQ_FLOW)
+	$(call sim_at_tt,$(BENCHES))
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
@@ -142,8 +147,7 @@ layout-png: build/layout/rx_core.gds
 # datasheet plots for doc/, from the stand-in's runs at tt (the PNGs are committed)
 PLOT_BENCHES := sp_tx sp_rx p1db harm stress settle
 plots: netlist standin extract seq venv
-	@set -e; for b in $(PLOT_BENCHES); do \
-	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
+	$(call sim_at_tt,$(PLOT_BENCHES))
 	$(PYTHON) scripts/datasheet_plots.py --limits signoff/mikstak.limits.toml \
 	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
 
