@@ -130,6 +130,23 @@ crossings: netlist standin extract venv
 	@status=0; for b in level_shifter level_shifter_bias mid_divider supply_good sp_tx sp_rx; do for c in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/blocks/crossings.toml $$b --corner $$c || status=1; done; done; exit $$status
 
+# RECEIVE-CORE SIZING FOR THE SPDT AND THE SP3T, OUTSIDE CI (model/sizing.py)
+# One stand-in run a corner, then the candidates' table in build/sizing.md. The join is checked
+# against the whole switch with the schematic core: the drawn core keeps the old sizes until
+# it is redrawn, and then SIZING_VIEW= checks it against the extraction instead.
+SIZING_CORNERS := ss_hot ss_cold tt
+SIZING_VIEW ?= --schematic
+.PHONY: sizing
+sizing: netlist standin venv
+	@set -e; for c in $(SIZING_CORNERS); do \
+	  echo "== sizing at $$c"; \
+	  $(SIGNOFF) sim signoff/standin.toml sizing --corner $$c $(SIZING_VIEW) -j 1 \
+	    --out build/signoff/sizing_$$c | grep -E '^sizing|join_err'; done
+	$(PYTHON) -m model.sizing table \
+	  --run "make sizing (signoff sim signoff/standin.toml sizing --corner C $(SIZING_VIEW) -j 1)" \
+	  $(foreach c,$(SIZING_CORNERS),build/signoff/sizing_$(c)/spec/sizing/$(c)/sizing.json) > build/sizing.md
+	@cat build/sizing.md
+
 # RX CORE LAYOUT (Magic in batch; GDS and .mag in build/layout, never committed)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/rx_core.gds
