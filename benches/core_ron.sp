@@ -1,10 +1,10 @@
 Mikstak RX core alone: the series stack's on-resistance at 915 MHz, receive
 * The drawn core as the sign-off simulates it (its extracted netlist), the shifter driven
 * from the logic level, a and b held at mid-supply by sources: b is the AC ground, so the
-* impedance into a is the stack's three devices with their gate, body and tub networks.
+* impedance into a is the stack's two devices with their gate, body and tub networks.
 * Tubs and bodies are left on their own resistors: their junctions sit in the level above.
-xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on tub1 tub2 tub3 tub_shunt
-+ body1 body2 body3 body_shunt rx_core
+xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on tub1 tub2 tub_shunt
++ body1 body2 body_shunt rx_core
 vvddh vddh 0 {vdd}
 vvddl vddl 0 {vlogic}
 vrx_on rx_on 0 {vlogic}

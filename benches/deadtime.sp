@@ -49,8 +49,7 @@ rant ant 0 50
 rrx rx 0 50
 
 .save v(xdut.xtx_series.gate1) v(xdut.xrx_core.xseries_gate1) v(xdut.xrx_core.xseries_gate2)
-+ v(xdut.xrx_core.xseries_gate3) v(xdut.tx_i) v(xdut.ant_i) v(xdut.xrx_core.xseries_n1)
-+ v(xdut.xrx_core.xseries_n2) v(xdut.rx_i)
++ v(xdut.tx_i) v(xdut.ant_i) v(xdut.xrx_core.xseries_n1) v(xdut.rx_i)
 
 .control
 set wr_singlescale
@@ -58,8 +57,7 @@ set wr_vecnames
 tran 0.5n 41u
 let tx_1 = v(xdut.xtx_series.gate1) - (v(xdut.tx_i) + v(xdut.ant_i))/2
 let rx_1 = v(xdut.xrx_core.xseries_gate1) - (v(xdut.ant_i) + v(xdut.xrx_core.xseries_n1))/2
-let rx_2 = v(xdut.xrx_core.xseries_gate2) - (v(xdut.xrx_core.xseries_n1) + v(xdut.xrx_core.xseries_n2))/2
-let rx_3 = v(xdut.xrx_core.xseries_gate3) - (v(xdut.xrx_core.xseries_n2) + v(xdut.rx_i))/2
-wrdata deadtime.txt tx_1 rx_1 rx_2 rx_3
+let rx_2 = v(xdut.xrx_core.xseries_gate2) - (v(xdut.xrx_core.xseries_n1) + v(xdut.rx_i))/2
+wrdata deadtime.txt tx_1 rx_1 rx_2
 .endc
 .end

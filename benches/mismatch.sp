@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 op
 source benches/include/state.ngs
-save xdut.ant_i xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_n2 xdut.xrx_core.xseries_gate1 xdut.xrx_core.xseries_gate2 xdut.xrx_core.xseries_gate3
+save xdut.ant_i xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_gate1 xdut.xrx_core.xseries_gate2
 tran 20p 400n 0 20p
 let stopped = time[length(time) - 1]
 if stopped lt 399.9e-9
@@ -28,7 +28,6 @@ if stopped lt 399.9e-9
 end
 let dg_1 = v(xdut.ant_i) - v(xdut.xrx_core.xseries_gate1)
 let dg_2 = v(xdut.xrx_core.xseries_n1) - v(xdut.xrx_core.xseries_gate2)
-let dg_3 = v(xdut.xrx_core.xseries_n2) - v(xdut.xrx_core.xseries_gate3)
-wrdata mismatch.txt dg_1 dg_2 dg_3
+wrdata mismatch.txt dg_1 dg_2
 .endc
 .end

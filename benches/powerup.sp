@@ -14,11 +14,11 @@ Mikstak power-up in both supply orders with PD low and 18 dBm into TX
 
 xhigh_first tx_high_first rx_high_first ant_high_first tx_on_high_first rx_on_high_first
 + bias_en_high_first boost_high_first pgood_high_first present_high_first vddh_high_first vddl_high_first 0
-+ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + mikstak_switch
 xlow_first tx_low_first rx_low_first ant_low_first tx_on_low_first rx_on_low_first
 + bias_en_low_first boost_low_first pgood_low_first present_low_first vddh_low_first vddl_low_first 0
-+ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + mikstak_switch
 xseq clk txen pd pgood_high_first pgood_low_first present_high_first present_low_first
 + tx_on_high_first rx_on_high_first bias_en_high_first boost_high_first
@@ -59,21 +59,21 @@ rrx_low_first rx_low_first 0 50
 .option reltol=5e-3
 
 .save v(xhigh_first.xtx_series.gate1) v(xhigh_first.xrx_core.xseries_gate1)
-+ v(xhigh_first.xrx_core.xseries_gate2) v(xhigh_first.xrx_core.xseries_gate3)
++ v(xhigh_first.xrx_core.xseries_gate2)
 + v(xhigh_first.tx_i) v(xhigh_first.ant_i) v(xhigh_first.rx_i)
-+ v(xhigh_first.xrx_core.xseries_n1) v(xhigh_first.xrx_core.xseries_n2)
++ v(xhigh_first.xrx_core.xseries_n1)
 + v(xhigh_first.xtx_shunt.n1) v(xhigh_first.xtx_shunt.n2) v(xhigh_first.ret_tx) v(xhigh_first.xrx_core.ret)
 + v(xhigh_first.xtx_series.body1) v(xhigh_first.xtx_shunt.body1) v(xhigh_first.xtx_shunt.body2)
 + v(xhigh_first.xtx_shunt.body3) v(xhigh_first.rx_body1) v(xhigh_first.rx_body2)
-+ v(xhigh_first.rx_body3) v(xhigh_first.rx_body_shunt)
++ v(xhigh_first.rx_body_shunt)
 .save v(xlow_first.xtx_series.gate1) v(xlow_first.xrx_core.xseries_gate1)
-+ v(xlow_first.xrx_core.xseries_gate2) v(xlow_first.xrx_core.xseries_gate3)
++ v(xlow_first.xrx_core.xseries_gate2)
 + v(xlow_first.tx_i) v(xlow_first.ant_i) v(xlow_first.rx_i)
-+ v(xlow_first.xrx_core.xseries_n1) v(xlow_first.xrx_core.xseries_n2)
++ v(xlow_first.xrx_core.xseries_n1)
 + v(xlow_first.xtx_shunt.n1) v(xlow_first.xtx_shunt.n2) v(xlow_first.ret_tx) v(xlow_first.xrx_core.ret)
 + v(xlow_first.xtx_series.body1) v(xlow_first.xtx_shunt.body1) v(xlow_first.xtx_shunt.body2)
 + v(xlow_first.xtx_shunt.body3) v(xlow_first.rx_body1) v(xlow_first.rx_body2)
-+ v(xlow_first.rx_body3) v(xlow_first.rx_body_shunt)
++ v(xlow_first.rx_body_shunt)
 
 .control
 set wr_singlescale
@@ -84,8 +84,7 @@ foreach order high_first low_first
   * GATE TO CHANNEL
   let {$order}_tx_1 = v(x{$order}.xtx_series.gate1) - (v(x{$order}.tx_i) + v(x{$order}.ant_i))/2
   let {$order}_rx_1 = v(x{$order}.xrx_core.xseries_gate1) - (v(x{$order}.ant_i) + v(x{$order}.xrx_core.xseries_n1))/2
-  let {$order}_rx_2 = v(x{$order}.xrx_core.xseries_gate2) - (v(x{$order}.xrx_core.xseries_n1) + v(x{$order}.xrx_core.xseries_n2))/2
-  let {$order}_rx_3 = v(x{$order}.xrx_core.xseries_gate3) - (v(x{$order}.xrx_core.xseries_n2) + v(x{$order}.rx_i))/2
+  let {$order}_rx_2 = v(x{$order}.xrx_core.xseries_gate2) - (v(x{$order}.xrx_core.xseries_n1) + v(x{$order}.rx_i))/2
 
   * JUNCTIONS: BODY MINUS DRAIN OR SOURCE, NAMED AS IN stress_probes.ngs
   let j_txs_a = v(x{$order}.xtx_series.body1) - v(x{$order}.tx_i)
@@ -99,14 +98,12 @@ foreach order high_first low_first
   let j_rxs1_d = v(x{$order}.rx_body1) - v(x{$order}.ant_i)
   let j_rxs1_s = v(x{$order}.rx_body1) - v(x{$order}.xrx_core.xseries_n1)
   let j_rxs2_d = v(x{$order}.rx_body2) - v(x{$order}.xrx_core.xseries_n1)
-  let j_rxs2_s = v(x{$order}.rx_body2) - v(x{$order}.xrx_core.xseries_n2)
-  let j_rxs3_d = v(x{$order}.rx_body3) - v(x{$order}.xrx_core.xseries_n2)
-  let j_rxs3_s = v(x{$order}.rx_body3) - v(x{$order}.rx_i)
+  let j_rxs2_s = v(x{$order}.rx_body2) - v(x{$order}.rx_i)
   let j_rxsh_d = v(x{$order}.rx_body_shunt) - v(x{$order}.rx_i)
   let j_rxsh_s = v(x{$order}.rx_body_shunt) - v(x{$order}.xrx_core.ret)
   let envelope = j_txs_a
   foreach junction txs_a txs_b txsh1_d txsh1_s txsh2_d txsh2_s txsh3_d txsh3_s
-+ rxs1_d rxs1_s rxs2_d rxs2_s rxs3_d rxs3_s rxsh_d rxsh_s
++ rxs1_d rxs1_s rxs2_d rxs2_s rxsh_d rxsh_s
     let peak = vecmax(j_{$junction})
     echo "junction peak, $order, $junction: $&peak V"
     let envelope = (j_{$junction} gt envelope)*j_{$junction} + (j_{$junction} le envelope)*envelope
@@ -114,7 +111,7 @@ foreach order high_first low_first
   let {$order}_j = envelope
 end
 
-wrdata powerup.txt high_first_tx_1 high_first_rx_1 high_first_rx_2 high_first_rx_3 high_first_j
-+ low_first_tx_1 low_first_rx_1 low_first_rx_2 low_first_rx_3 low_first_j
+wrdata powerup.txt high_first_tx_1 high_first_rx_1 high_first_rx_2 high_first_j
++ low_first_tx_1 low_first_rx_1 low_first_rx_2 low_first_j
 .endc
 .end

@@ -21,7 +21,7 @@ rrx rx 0 50
 * FINAL VALUE: A SECOND SWITCH SETTLED IN RECEIVE FROM THE START
 * its logic inputs held at the receive levels
 xref ref_tx ref_rx ref_ant ref_tx_on ref_rx_on ref_bias_en ref_boost ref_pgood ref_present vddh vddl 0
-+ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + mikstak_switch
 vref_rx ref_rx_level 0 {vlogic}
 xref_tx 0 0 0 vddl vddl ref_tx_on sky130_fd_sc_hd__buf_2

@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 op
 source benches/include/state.ngs
-save xdut.tx_i xdut.ant_i xdut.rx_i xdut.ret_tx xdut.xrx_core.ret xdut.mid xdut.g_txs xdut.xtx_shunt.n1 xdut.xtx_shunt.n2 xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_n2 xdut.xtx_series.gate1 xdut.xtx_series.body1 xdut.xtx_shunt.body1 xdut.xtx_shunt.body2 xdut.xtx_shunt.body3 xdut.rx_body1 xdut.rx_body2 xdut.rx_body3 xdut.rx_body_shunt
+save xdut.tx_i xdut.ant_i xdut.rx_i xdut.ret_tx xdut.xrx_core.ret xdut.mid xdut.g_txs xdut.xtx_shunt.n1 xdut.xtx_shunt.n2 xdut.xrx_core.xseries_n1 xdut.xtx_series.gate1 xdut.xtx_series.body1 xdut.xtx_shunt.body1 xdut.xtx_shunt.body2 xdut.xtx_shunt.body3 xdut.rx_body1 xdut.rx_body2 xdut.rx_body_shunt
 let amplitude = 5.024
 foreach dbm 18 21
   alter @vsource[sin] = [ 0 $&amplitude 915e6 ]
@@ -35,15 +35,14 @@ foreach dbm 18 21
   let ds_txsh_2 = v(xdut.xtx_shunt.n1) - v(xdut.xtx_shunt.n2)
   let ds_txsh_3 = v(xdut.xtx_shunt.n2) - v(xdut.ret_tx)
   let ds_rxs_1 = v(xdut.ant_i) - v(xdut.xrx_core.xseries_n1)
-  let ds_rxs_2 = v(xdut.xrx_core.xseries_n1) - v(xdut.xrx_core.xseries_n2)
-  let ds_rxs_3 = v(xdut.xrx_core.xseries_n2) - v(xdut.rx_i)
+  let ds_rxs_2 = v(xdut.xrx_core.xseries_n1) - v(xdut.rx_i)
   let swing = v(xdut.tx_i)
   let rip_txs_vgs = v(xdut.xtx_series.gate1) - v(xdut.tx_i)
   let rip_txs_vbs = v(xdut.xtx_series.body1) - v(xdut.tx_i)
   let pp_q_txs = v(xdut.g_txs)
   let pp_mid = v(xdut.mid)
   let mean_mid = v(xdut.mid)
-  wrdata stress_{$dbm}.txt ds_txsh_1 ds_txsh_2 ds_txsh_3 ds_rxs_1 ds_rxs_2 ds_rxs_3 swing rip_txs_vgs rip_txs_vbs pp_q_txs pp_mid mean_mid j_txs_a j_txs_b j_txsh1_d j_txsh1_s j_txsh2_d j_txsh2_s j_txsh3_d j_txsh3_s j_rxs1_d j_rxs1_s j_rxs2_d j_rxs2_s j_rxs3_d j_rxs3_s j_rxsh_d j_rxsh_s
+  wrdata stress_{$dbm}.txt ds_txsh_1 ds_txsh_2 ds_txsh_3 ds_rxs_1 ds_rxs_2 swing rip_txs_vgs rip_txs_vbs pp_q_txs pp_mid mean_mid j_txs_a j_txs_b j_txsh1_d j_txsh1_s j_txsh2_d j_txsh2_s j_txsh3_d j_txsh3_s j_rxs1_d j_rxs1_s j_rxs2_d j_rxs2_s j_rxsh_d j_rxsh_s
   let amplitude = 7.096
 end
 .endc

@@ -3,7 +3,7 @@
 * THE IP: ANALOG SWITCH AND ITS SEQUENCER
 .subckt mikstak TX RX ANT TXEN PD CLK VDDH VDDL VSS
 * the tubs' substrate pins on VSS
-xswitch TX RX ANT tx_on rx_on bias_en boost pgood present VDDH VDDL VSS VSS VSS VSS VSS VSS VSS VSS VSS
+xswitch TX RX ANT tx_on rx_on bias_en boost pgood present VDDH VDDL VSS VSS VSS VSS VSS VSS VSS VSS
 + mikstak_switch
 xseq CLK TXEN PD pgood present tx_on rx_on bias_en boost VDDL VSS seq_bbm
 .ends
@@ -13,8 +13,7 @@ xseq CLK TXEN PD pgood present tx_on rx_on bias_en boost VDDL VSS seq_bbm
 * SUB_*: the substrate under each tub (the anode of its junction to the
 * substrate), one pin a tub, for a substrate network in the level above
 .subckt mikstak_switch TX RX ANT TX_ON RX_ON BIAS_EN BOOST PGOOD PRESENT VDDH VDDL VSS
-+ SUB_TX_SERIES SUB_TX_SHUNT1 SUB_TX_SHUNT2 SUB_TX_SHUNT3 SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SERIES3
-+ SUB_RX_SHUNT
++ SUB_TX_SERIES SUB_TX_SHUNT1 SUB_TX_SHUNT2 SUB_TX_SHUNT3 SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SHUNT
 
 * RF PORTS
 * bottom plates face the pads; each block carries its port's 4 kohm R_SD (the RX port's is
@@ -30,9 +29,9 @@ xtx_shunt tx_i ret_tx g_txsh mid VDDH VSS SUB_TX_SHUNT1 SUB_TX_SHUNT2 SUB_TX_SHU
 * capacitor and the RX gate shifter; ant_i is its a, rx_i its b. Its tubs and bodies are ports,
 * and their junctions to the bodies and to the substrate pins sit here at the drawn areas.
 xrx_core ant_i rx_i RX g_rxs g_rxsh mid VDDH VDDL VSS RX_ON
-+ rx_tub1 rx_tub2 rx_tub3 rx_tub_shunt rx_body1 rx_body2 rx_body3 rx_body_shunt rx_core
-xrx_tubs rx_tub1 rx_tub2 rx_tub3 rx_tub_shunt rx_body1 rx_body2 rx_body3 rx_body_shunt
-+ SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SERIES3 SUB_RX_SHUNT rx_core_tubs
++ rx_tub1 rx_tub2 rx_tub_shunt rx_body1 rx_body2 rx_body_shunt rx_core
+xrx_tubs rx_tub1 rx_tub2 rx_tub_shunt rx_body1 rx_body2 rx_body_shunt
++ SUB_RX_SERIES1 SUB_RX_SERIES2 SUB_RX_SHUNT rx_core_tubs
 
 * MID-SUPPLY BIAS
 * the boost leg's nfets follow its pfets inside the divider (boost_hb only)

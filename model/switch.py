@@ -13,7 +13,7 @@ PORTS = {
     "tx_series_arm": ["a", "b", "g", "vddh", "vss", "sub1"],
     "tx_shunt_arm": ["top", "ret", "g", "mid", "vddh", "vss", "sub1", "sub2", "sub3"],
     "rx_core": ["a", "b", "rx", "g_series", "g_shunt", "mid", "vddh", "vddl", "vss", "rx_on",
-                "tub1", "tub2", "tub3", "tub_shunt", "body1", "body2", "body3", "body_shunt"],
+                "tub1", "tub2", "tub_shunt", "body1", "body2", "body_shunt"],
     "dc_block": ["p", "n", "mid", "vss"],
 }
 
@@ -23,8 +23,8 @@ ARM_DECKS = {
     "tx_shunt": ("vg g 0 {gate}\nxarm top ret g mid vddh 0 0 0 0 tx_shunt_arm\n"
                  "rdummy dummy 0 1k\n", ["top", "dummy"]),
     "rx_core": ("vrx_on rx_on 0 {logic}\n"
-                "xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on t1 t2 t3 ts b1 b2 b3 bs rx_core\n"
-                "xtubs t1 t2 t3 ts b1 b2 b3 bs 0 0 0 0 rx_core_tubs\n", ["a", "b", "rx"]),
+                "xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on t1 t2 ts b1 b2 bs rx_core\n"
+                "xtubs t1 t2 ts b1 b2 bs 0 0 0 rx_core_tubs\n", ["a", "b", "rx"]),
     "dc_block": ("xblock p n mid 0 dc_block\n", ["p", "n"]),
 }
 GATE = {"on": "{vdd}", "off": "0"}

@@ -26,7 +26,7 @@ import re
 import sys
 
 # (tub, body) port pairs of rx_core
-WELLS = [("tub1", "body1"), ("tub2", "body2"), ("tub3", "body3"), ("tub_shunt", "body_shunt")]
+WELLS = [("tub1", "body1"), ("tub2", "body2"), ("tub_shunt", "body_shunt")]
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 
 

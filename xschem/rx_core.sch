@@ -10,8 +10,8 @@ T {tubs and bodies are ports: Magic extracts no tub junction, so the level above
 T {a: ANT side (ant_i), b: RX side (rx_i), rx: the RX pad} -800 -270 0 0 0.3 0.3 {}
 T {q drives the series gates, the held-back qb the shunt: the shunt holds b until the stack is on} -100 440 0 0 0.25 0.25 {}
 T {the RX port's 36 pF with its 4.3 kohm R_SD to mid} 400 380 0 0 0.25 0.25 {}
-T {one 1.5 mm device: sinks what leaks through the off stack} 400 -60 0 0 0.25 0.25 {}
-T {three 2.5 mm devices, graded Ccomp: RX loss and the off-state share} -100 -60 0 0 0.25 0.25 {}
+T {one 0.77 mm device: sinks what leaks through the off stack, and loads rx_i little when off} 400 -60 0 0 0.25 0.25 {}
+T {two 2.5 mm devices, Ccomp across the ANT-side one: RX loss in both tops and the off-state share} -100 -60 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -940 -200 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -940 -170 0 0 {name=p2 lab=b}
 C {devices/iopin.sym} -940 -140 0 0 {name=p3 lab=rx}
@@ -24,11 +24,9 @@ C {devices/iopin.sym} -940 40 0 0 {name=p9 lab=vss}
 C {devices/iopin.sym} -940 70 0 0 {name=p10 lab=rx_on}
 C {devices/iopin.sym} -940 100 0 0 {name=p11 lab=tub1}
 C {devices/iopin.sym} -940 130 0 0 {name=p12 lab=tub2}
-C {devices/iopin.sym} -940 160 0 0 {name=p13 lab=tub3}
 C {devices/iopin.sym} -940 190 0 0 {name=p14 lab=tub_shunt}
 C {devices/iopin.sym} -940 220 0 0 {name=p15 lab=body1}
 C {devices/iopin.sym} -940 250 0 0 {name=p16 lab=body2}
-C {devices/iopin.sym} -940 280 0 0 {name=p17 lab=body3}
 C {devices/iopin.sym} -940 310 0 0 {name=p18 lab=body_shunt}
 C {rx_series_arm.sym} 0 0 0 0 {name=xseries}
 C {devices/lab_pin.sym} -80 10 0 0 {name=l1 sig_type=std_logic lab=a}
@@ -39,10 +37,8 @@ C {devices/lab_pin.sym} -80 70 0 0 {name=l5 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -80 90 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 30 0 1 {name=l7 sig_type=std_logic lab=tub1}
 C {devices/lab_pin.sym} 80 50 0 1 {name=l8 sig_type=std_logic lab=tub2}
-C {devices/lab_pin.sym} 80 70 0 1 {name=l9 sig_type=std_logic lab=tub3}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l10 sig_type=std_logic lab=body1}
 C {devices/lab_pin.sym} 80 110 0 1 {name=l11 sig_type=std_logic lab=body2}
-C {devices/lab_pin.sym} 80 130 0 1 {name=l12 sig_type=std_logic lab=body3}
 C {rx_shunt_arm.sym} 500 0 0 0 {name=xshunt}
 C {devices/lab_pin.sym} 420 10 0 0 {name=l13 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 580 10 0 1 {name=l14 sig_type=std_logic lab=ret}

@@ -5,28 +5,21 @@ K {}
 V {}
 S {}
 E {}
-T {rx_series_arm: antenna to RX series switch, three 2.5 mm devices stacked, each in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
+T {rx_series_arm: antenna to RX series switch, two 2.5 mm devices stacked, each in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
 T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -800 -300 0 0 0.3 0.3 {}
-T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 -85 0 0 0.25 0.25 {}
+T {2.5 mm each: stack Ron about 9 ohm at ss 85 C; two, not three, to keep the SP3T within loss} 40 -85 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 105 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
 T {tub and body are ports: their junctions sit in the level above} 420 30 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
-T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 215 0 0 0.25 0.25 {}
+T {2.5 mm each: stack Ron about 9 ohm at ss 85 C} 40 215 0 0 0.25 0.25 {}
 T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 405 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 405 0 0 0.25 0.25 {}
 T {tub and body are ports: their junctions sit in the level above} 420 330 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 165 0 0 0.25 0.25 {}
-T {2.5 mm each: stack Ron about 12 ohm at ss 85 C} 40 515 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 705 0 0 0.25 0.25 {}
-T {31 kohm: floats the body at RF} 120 705 0 0 0.25 0.25 {}
-T {tub and body are ports: their junctions sit in the level above} 420 630 0 0 0.25 0.25 {}
-T {31 kohm: holds the tub at vddh, floats it at RF} 520 465 0 0 0.25 0.25 {}
 T {21 kohm: sets the node to mid, floats it at RF} -340 240 0 0 0.25 0.25 {}
-T {21 kohm: sets the node to mid, floats it at RF} -340 540 0 0 0.25 0.25 {}
-T {16x16 um: Ccomp graded, off-state Vds share 0.97 to 1.02} -940 120 0 0 0.25 0.25 {}
+T {8x8 um: Ccomp across the ANT-side device, off-state Vds share 0.99 and 1.01} -940 120 0 0 0.25 0.25 {}
 T {met3 plate (c1) toward the outer node} -940 145 0 0 0.25 0.25 {}
-T {9x9 um: second step of the grading} -940 420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -940 -340 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -940 -310 0 0 {name=p2 lab=b}
 C {devices/iopin.sym} -940 -280 0 0 {name=p3 lab=g}
@@ -35,10 +28,8 @@ C {devices/iopin.sym} -940 -220 0 0 {name=p5 lab=vddh}
 C {devices/iopin.sym} -940 -190 0 0 {name=p6 lab=vss}
 C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=tub1}
 C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=tub2}
-C {devices/iopin.sym} -940 -100 0 0 {name=p9 lab=tub3}
 C {devices/iopin.sym} -940 -70 0 0 {name=p10 lab=body1}
 C {devices/iopin.sym} -940 -40 0 0 {name=p11 lab=body2}
-C {devices/iopin.sym} -940 -10 0 0 {name=p12 lab=body3}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
 W=2496
@@ -152,66 +143,9 @@ C {devices/lab_pin.sym} 400 130 0 0 {name=l20 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l21 sig_type=std_logic lab=vss}
 N 20 150 20 240 {}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l22 sig_type=std_logic lab=n1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M3
-L=0.5
-W=2496
-nf=312
-ad=361.92
-as=364.24
-pd=2586.48
-ps=2603.06
-nrd=0.0001161859
-nrs=0.0001161859
-sa=0
-sb=0
-sd=0
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X}
-N 20 570 20 540 {}
-N 20 630 20 660 {}
-N -20 600 -120 600 {}
-N -120 600 -120 610 {}
-C {devices/lab_wire.sym} -120 600 0 0 {name=l23 sig_type=std_logic lab=gate3}
-C {sky130_fd_pr/res_high_po.sym} -120 640 0 0 {name=Rgate3
-W=0.35
-L=33
-model=res_high_po
-spiceprefix=X
-mult=1}
-N -120 670 -120 690 {}
-C {devices/lab_pin.sym} -120 690 0 0 {name=l24 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -140 640 0 0 {name=l25 sig_type=std_logic lab=vss}
-N 20 600 240 600 {}
-N 240 600 240 610 {}
-C {devices/lab_wire.sym} 240 600 0 0 {name=l26 sig_type=std_logic lab=body3}
-C {sky130_fd_pr/res_high_po.sym} 240 640 2 0 {name=Rbody3
-W=0.35
-L=33
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 240 670 240 690 {}
-C {devices/lab_pin.sym} 240 690 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 640 0 1 {name=l28 sig_type=std_logic lab=vss}
-N 240 600 400 600 {}
-N 400 540 520 540 {}
-C {devices/lab_wire.sym} 520 540 0 0 {name=l30 sig_type=std_logic lab=tub3}
-N 400 510 400 540 {}
-C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=Rwell3
-W=0.35
-L=33
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 400 450 400 430 {}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l31 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} 380 480 0 0 {name=l32 sig_type=std_logic lab=vss}
-N 20 450 20 540 {}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l33 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l33 sig_type=std_logic lab=b}
 N 20 60 20 150 {}
 N 20 360 20 450 {}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l34 sig_type=std_logic lab=b}
 C {sky130_fd_pr/res_high_po.sym} -360 180 2 0 {name=Rdrain1
 W=0.35
 L=22
@@ -223,34 +157,13 @@ C {devices/lab_pin.sym} -360 130 0 0 {name=l35 sig_type=std_logic lab=n1}
 N -360 210 -360 230 {}
 C {devices/lab_pin.sym} -360 230 0 0 {name=l36 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -340 180 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -360 480 2 0 {name=Rdrain2
-W=0.35
-L=22
-model=res_high_po
-spiceprefix=X
-mult=1}
-N -360 450 -360 430 {}
-C {devices/lab_pin.sym} -360 430 0 0 {name=l38 sig_type=std_logic lab=n2}
-N -360 510 -360 530 {}
-C {devices/lab_pin.sym} -360 530 0 0 {name=l39 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -340 480 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 45 2 0 {name=Ccomp1
 model=cap_mim_m3_1
-W=16
-L=16
+W=8
+L=8
 MF=1
 spiceprefix=X}
 N -760 75 -760 95 {}
 C {devices/lab_pin.sym} -760 95 0 0 {name=l41 sig_type=std_logic lab=n1}
 N -760 15 -760 -5 {}
 C {devices/lab_pin.sym} -760 -5 0 0 {name=l42 sig_type=std_logic lab=a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -760 345 2 0 {name=Ccomp2
-model=cap_mim_m3_1
-W=9
-L=9
-MF=1
-spiceprefix=X}
-N -760 375 -760 395 {}
-C {devices/lab_pin.sym} -760 395 0 0 {name=l43 sig_type=std_logic lab=n2}
-N -760 315 -760 295 {}
-C {devices/lab_pin.sym} -760 295 0 0 {name=l44 sig_type=std_logic lab=n1}

@@ -38,15 +38,9 @@ T {tub1} 55 25 0 1 0.2 0.2 {}
 L 7 80 50 60 50 {}
 B 5 77.5 47.5 82.5 52.5 {name=tub2 dir=inout}
 T {tub2} 55 45 0 1 0.2 0.2 {}
-L 7 80 70 60 70 {}
-B 5 77.5 67.5 82.5 72.5 {name=tub3 dir=inout}
-T {tub3} 55 65 0 1 0.2 0.2 {}
 L 7 80 90 60 90 {}
 B 5 77.5 87.5 82.5 92.5 {name=body1 dir=inout}
 T {body1} 55 85 0 1 0.2 0.2 {}
 L 7 80 110 60 110 {}
 B 5 77.5 107.5 82.5 112.5 {name=body2 dir=inout}
 T {body2} 55 105 0 1 0.2 0.2 {}
-L 7 80 130 60 130 {}
-B 5 77.5 127.5 82.5 132.5 {name=body3 dir=inout}
-T {body3} 55 125 0 1 0.2 0.2 {}

@@ -5,13 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {rx_shunt_arm: RX port shunt, one 1.5 mm device in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
+T {rx_shunt_arm: RX port shunt, one 0.77 mm device in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
 T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -800 -300 0 0 0.3 0.3 {}
-T {1.5 mm: Ron about 7 ohm at ss 85 C} 40 -85 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 120 when off)} -330 105 0 0 0.25 0.25 {}
-T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
+T {0.77 mm (2 x 3 rows x 17 x 7.5 um): Ron about 15 ohm at ss 85 C, isolation 31 dB; wider costs RX loss in both tops} 40 -85 0 0 0.25 0.25 {}
+T {61 kohm, twice the stack's for half the width: floats the gate at RF (w R C 120 when off)} -330 105 0 0 0.25 0.25 {}
+T {61 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
 T {tub and body are ports: their junctions sit in the level above} 420 30 0 0 0.25 0.25 {}
-T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
+T {61 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
 T {4.3 kohm: ret charge drains in 320 ns} -340 280 0 0 0.25 0.25 {}
 T {72 pF: 2.4 ohm at 915 MHz} -740 280 0 0 0.25 0.25 {}
 T {met3 plate (c1) on vss} -740 305 0 0 0.25 0.25 {}
@@ -25,14 +25,14 @@ C {devices/iopin.sym} -940 -160 0 0 {name=p7 lab=tub1}
 C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=body1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
-W=1500
-nf=200
-ad=217.5
-as=219.675
-pd=1558
-ps=1573.58
-nrd=0.0001933333
-nrs=0.0001933333
+W=765
+nf=102
+ad=110.925
+as=113.1
+pd=794.58
+ps=810.16
+nrd=0.000379085
+nrs=0.000379085
 sa=0
 sb=0
 sd=0
@@ -47,7 +47,7 @@ N -120 0 -120 10 {}
 C {devices/lab_wire.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=gate1}
 C {sky130_fd_pr/res_high_po.sym} -120 40 0 0 {name=Rgate1
 W=0.35
-L=33
+L=65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -59,7 +59,7 @@ N 240 0 240 10 {}
 C {devices/lab_wire.sym} 240 0 0 0 {name=l5 sig_type=std_logic lab=body1}
 C {sky130_fd_pr/res_high_po.sym} 240 40 2 0 {name=Rbody1
 W=0.35
-L=33
+L=65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -72,7 +72,7 @@ C {devices/lab_wire.sym} 520 -60 0 0 {name=l9 sig_type=std_logic lab=tub1}
 N 400 -90 400 -60 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -120 0 0 {name=Rwell1
 W=0.35
-L=33
+L=65
 model=res_high_po
 spiceprefix=X
 mult=1}

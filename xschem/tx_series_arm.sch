@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {tx_series_arm: TX to antenna series switch, one 1.5 mm device in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
+T {tx_series_arm: TX to antenna series switch, one 2.52 mm device in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
 T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -800 -300 0 0 0.3 0.3 {}
-T {1.5 mm: Ron about 7 ohm at ss 85 C} 40 -85 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 120 when off)} -330 105 0 0 0.25 0.25 {}
+T {2.52 mm (2 x 6 rows x 28 x 7.5 um): Ron about 4.7 ohm at ss 85 C, for the SP3T second receive core at ANT} 40 -85 0 0 0.25 0.25 {}
+T {31 kohm: floats the gate at RF (w R C 200 when off)} -330 105 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
 T {tub area and perimeter of the drawn deep n-well} 420 30 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
@@ -21,14 +21,14 @@ C {devices/iopin.sym} -940 -220 0 0 {name=p5 lab=vss}
 C {devices/iopin.sym} -940 -190 0 0 {name=p6 lab=sub1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
-W=1500
-nf=200
-ad=217.5
-as=219.675
-pd=1558
-ps=1573.58
-nrd=0.0001933333
-nrs=0.0001933333
+W=2520
+nf=336
+ad=365.4
+as=367.575
+pd=2617.44
+ps=2633.02
+nrd=0.0001150794
+nrs=0.0001150794
 sa=0
 sb=0
 sd=0
@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 260 40 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 240 0 400 0 {}
 C {sky130_fd_pr/diode.sym} 400 -30 0 0 {name=Dbody1
 model=model__parasitic__diode_pw2dn
-area=2500
-perim=201
+area=4200
+perim=261
 spiceprefix=X}
 C {sky130_fd_pr/diode.sym} 640 -30 0 0 {name=Dsubstrate1
 model=model__parasitic__diode_ps2dn
-area=2920
-perim=217
+area=4906
+perim=281
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l8 sig_type=std_logic lab=sub1}
 N 400 -60 520 -60 {}

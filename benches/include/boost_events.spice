@@ -9,7 +9,7 @@
 .param dip_start=9u dip_end=10u dip_level={vdd}
 
 xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
-+ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
 + mikstak_switch
 
 * SUPPLIES
@@ -42,7 +42,7 @@ rrx rx 0 50
 .save v(vddh) v(pgood) v(boost) v(bias_en) v(tx_on) v(xdut.mid) v(xdut.g_txs) v(xdut.en_hb)
 + v(xdut.boost_h) v(xdut.boost_hb) i(vvddh)
 + v(xdut.tx_i) v(xdut.ant_i) v(xdut.rx_i) v(xdut.ret_tx) v(xdut.xrx_core.ret)
-+ v(xdut.xrx_core.xseries_n1) v(xdut.xrx_core.xseries_n2) v(xdut.xtx_shunt.n1) v(xdut.xtx_shunt.n2)
++ v(xdut.xrx_core.xseries_n1) v(xdut.xtx_shunt.n1) v(xdut.xtx_shunt.n2)
 + v(xdut.xtx_series.body1) v(xdut.xtx_shunt.body1) v(xdut.xtx_shunt.body2)
 + v(xdut.xtx_shunt.body3) v(xdut.rx_body1) v(xdut.rx_body2)
-+ v(xdut.rx_body3) v(xdut.rx_body_shunt)
++ v(xdut.rx_body_shunt)

@@ -7,7 +7,7 @@
 * spacing, in a row tx_shunt, tx_series, rx_series, rx_shunt, with the stacks'
 * port-side tubs facing the series arm. The RX core is drawn so (layout/rx_core.tcl:
 * its stack tubs face over their 59.29 um sides, 8 um apart, and its RX-side tub
-* faces the shunt's 39.11 um side 200 um away); the TX arms are not drawn yet.
+* faces the shunt's side 200 um away; the shunt's tub is now 34.1 x 30.5 um); the TX arms are not drawn yet.
 
 * WITHIN THE STACKS
 * 8 um over 37.6 um: 1.6 kohm
@@ -15,12 +15,11 @@ rpath_tx_shunt12 sub_tx_shunt1 sub_tx_shunt2 {subscale*rsq*8/side_tx_shunt}
 rpath_tx_shunt23 sub_tx_shunt2 sub_tx_shunt3 {subscale*rsq*8/side_tx_shunt}
 * 8 um over 59.29 um: 1.0 kohm
 rpath_rx_series12 sub_rx_series1 sub_rx_series2 {subscale*rsq*8/59.29}
-rpath_rx_series23 sub_rx_series2 sub_rx_series3 {subscale*rsq*8/59.29}
 
 * BETWEEN ARMS
 * 200 um over 37.6 um: 39 kohm
 rpath_tx_shunt_series sub_tx_shunt1 sub_tx_series {subscale*rsq*200/side_tx_shunt}
-* 200 um over 54 um: 27 kohm, the seed's figure for a like pair
+* 200 um over 70 um: 21 kohm (the seed's 27 kohm for a like pair of 54 um)
 rpath_tx_rx_series sub_tx_series sub_rx_series1 {subscale*rsq*200/side_tx_series}
-* drawn: 200 um over the shunt's 39.11 um side: 38 kohm
-rpath_rx_series_shunt sub_rx_series3 sub_rx_shunt {subscale*rsq*200/39.11}
+* 200 um over the 0.77 mm shunt's 30.5 um side: 48 kohm
+rpath_rx_series_shunt sub_rx_series2 sub_rx_shunt {subscale*rsq*200/30.5}

@@ -7,7 +7,7 @@
 .param txen=1 hstart=1 hrise=1 lstart=1 lrise=1
 xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
 + sub_tx_series sub_tx_shunt1 sub_tx_shunt2 sub_tx_shunt3 sub_rx_series1 sub_rx_series2
-+ sub_rx_series3 sub_rx_shunt mikstak_switch
++ sub_rx_shunt mikstak_switch
 
 * SUBSTRATE PINS
 * Each tub's substrate pin meets VSS at the tap ring around that tub: 1 mohm
@@ -22,9 +22,9 @@ xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
 * the ring on four sides, rsq*3/(4 a).
 .param subnet=0 subscale=1 rsq={29.5k*50/200} spread={rsq/(8*3.1416)} dring=3
 * TX tubs, not drawn: sides the square roots of their junction areas, rings 3 um out.
-* RX tubs, drawn (layout/rx_core.tcl): the mean of each deep n-well's sides (stack 48.32 x
-* 59.29 um, shunt 46.74 x 39.11 um), and their tap strips 4 um out, in the middle of the gap
-.param side_tx_series=54.0 side_tx_shunt=37.6 side_rx_series=53.8 side_rx_shunt=42.9 dring_rx=4
+* RX tubs: the mean of each deep n-well's sides (stack 48.32 x 59.29 um as drawn, shunt
+* 34.1 x 30.5 um for its 0.77 mm), and their tap strips 4 um out, in the middle of the gap
+.param side_tx_series=70.0 side_tx_shunt=37.6 side_rx_series=53.8 side_rx_shunt=32.3 dring_rx=4
 .param ring_tx_series={subscale*(spread + rsq*dring/(4*side_tx_series))}
 .param ring_tx_shunt={subscale*(spread + rsq*dring/(4*side_tx_shunt))}
 .param ring_rx_series={subscale*(spread + rsq*dring_rx/(4*side_rx_series))}
@@ -35,7 +35,6 @@ rring_tx_shunt2 sub_tx_shunt2 0 {1m + subnet*ring_tx_shunt}
 rring_tx_shunt3 sub_tx_shunt3 0 {1m + subnet*ring_tx_shunt}
 rring_rx_series1 sub_rx_series1 0 {1m + subnet*ring_rx_series}
 rring_rx_series2 sub_rx_series2 0 {1m + subnet*ring_rx_series}
-rring_rx_series3 sub_rx_series3 0 {1m + subnet*ring_rx_series}
 rring_rx_shunt sub_rx_shunt 0 {1m + subnet*ring_rx_shunt}
 
 * SUPPLIES
