@@ -576,7 +576,7 @@ CANDIDATES = [
     # today's core, and one knob at a time
     Candidate("today", TODAY_STACK, 3, [16, 9], TODAY_SHUNT, notes="today's sizes"),
     Candidate("today_bare", TODAY_STACK, 3, [16, 9], TODAY_SHUNT, wiring=False,
-              notes="today's sizes without wiring, against the drawn core"),
+              notes="today's sizes, against the drawn core"),
     Candidate("n3_2p02", Device(2, 6, 21, 8), 3, [14, 8], TODAY_SHUNT, notes="narrower stack"),
     Candidate("n3_2p98", Device(2, 6, 31, 8), 3, [17.5, 10], TODAY_SHUNT, notes="wider stack"),
     Candidate("n3_nocomp", TODAY_STACK, 3, [0, 0], TODAY_SHUNT, notes="no compensation"),
