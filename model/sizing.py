@@ -284,6 +284,7 @@ class Candidate:
     compensation: list          # MIM side in um across device k, top first; 0 for none
     shunt: Device
     tx_series: Device = None    # None: today's
+    tx_loads: bool = False      # the drawn stack's layout loads on the TX series device too
     wiring: bool = True
     notes: str = ""
 
@@ -292,7 +293,8 @@ class Candidate:
         text = (f"{self.count} x {self.stack.width / 1000:.2f} mm ({self.stack.label()}), "
                 f"Ccomp {comp} um, shunt {self.shunt.width / 1000:.2f} mm ({self.shunt.label()})")
         tx = self.tx_series or TODAY_TX
-        return text + f", TX series {tx.width / 1000:.2f} mm ({tx.label()})"
+        loaded = " with layout loads" if self.tx_loads else ""
+        return text + f", TX series {tx.width / 1000:.2f} mm ({tx.label()}){loaded}"
 
 
 def core_deck(candidate, junction_models):
@@ -364,9 +366,9 @@ def core_deck(candidate, junction_models):
     return "".join(lines)
 
 
-def tx_series_deck(cell_text, device):
+def tx_series_deck(cell_text, device, loads=False):
     """The netlist's tx_series_arm at another width: its tub junctions scaled with the width
-    (area) and its square root (perimeter)."""
+    (area) and its square root (perimeter); with loads, the drawn stack's layout loads too."""
     cells = netlist.subcircuits(cell_text)
     if "tx_series_arm" not in cells:
         raise JoinError("the netlist holds no tx_series_arm")
@@ -381,6 +383,14 @@ def tx_series_deck(cell_text, device):
         name, nodes, model, parameters = netlist.instance(line)
         if model == netlist.SWITCH_DEVICE:
             line = f"{name} {' '.join(nodes)} {model} {device.geometry()}"
+            if loads:
+                drain, gate, source, body = nodes
+                line += "\n" + "".join(
+                    f"cload_{key} {a} {b} {STACK_LOADS[key] * device.width:.4g}\n"
+                    for key, a, b in (("drain_source", drain, source), ("gate_upper", gate, drain),
+                                      ("gate_lower", gate, source), ("body_gate", body, gate),
+                                      ("body_upper", body, drain), ("body_lower", body, source))
+                ).rstrip("\n")
         elif model.endswith(("pw2dn", "ps2dn")):
             area = netlist.number(parameters["area"]) * ratio
             perim = netlist.number(parameters["perim"]) * math.sqrt(ratio)
@@ -427,15 +437,16 @@ def netlist_core_body(cell_text, logic):
             f"xcore {' '.join(core)} rx_core\nxtubs {' '.join(tubs)} rx_core_tubs\n")
 
 
-def tx_arms(work, header, cells, tx_series=None):
+def tx_arms(work, header, cells, tx_series=None, loads=False):
     text = Path(cells).read_text()
     arms = {}
     extra = ""
     cell = "tx_series_arm"
     if tx_series is not None:
-        extra = tx_series_deck(text, tx_series)
+        extra = tx_series_deck(text, tx_series, loads)
         cell = "sizing_tx_series"
     tag = f"_{tx_series.label().replace('.', 'p')}" if tx_series else ""
+    tag += "_loaded" if loads else ""
     for state, gate in GATE.items():
         body, ports = TX_DECKS["tx_series"]
         arms[f"tx_series_{state}"] = blocks.arm_y(
@@ -601,6 +612,13 @@ CANDIDATES = [
     two_stack(TODAY_STACK, 8, SHUNT_077, TX_252),
     two_stack(TODAY_STACK, 10, SHUNT_077, TX_252),
     two_stack(TODAY_STACK, 8, SHUNT_102, TX_252),
+    # the TX series device with the drawn stack's layout loads, as the drawn TX core will have
+    Candidate("n2_2p50_c8_h0p77_tx2p52_loaded", TODAY_STACK, 2, [8], SHUNT_077, tx_series=TX_252,
+              tx_loads=True, notes="chosen, TX series with layout loads"),
+    Candidate("n2_2p32_c8_h0p77_tx2p52_loaded", Device(2, 5, 29, 8), 2, [8], SHUNT_077,
+              tx_series=TX_252, tx_loads=True, notes="TX series with layout loads"),
+    Candidate("n2_2p50_c8_h0p77_tx2p02_loaded", TODAY_STACK, 2, [8], SHUNT_077, tx_series=TX_202,
+              tx_loads=True, notes="TX series with layout loads"),
 ]
 CHOSEN = "n2_2p50_c8_h0p77_tx2p52"
 
@@ -624,7 +642,7 @@ def sizes(candidate):
         "compensation_um": candidate.compensation,
         "shunt_um": candidate.shunt.width, "shunt": candidate.shunt.label(),
         "shunt_tub_um": [round(x, 1) for x in candidate.shunt.tub()],
-        "tx_series_um": tx.width, "tx_series": tx.label(),
+        "tx_series_um": tx.width, "tx_series": tx.label(), "tx_loads": candidate.tx_loads,
         "wiring": candidate.wiring,
     }
 
@@ -662,9 +680,10 @@ def study(work, header, cells, vdd, names=None):
     tx_cache = {}
     for candidate in candidate_list(names):
         device = candidate.tx_series or TODAY_TX
-        if device.label() not in tx_cache:
-            tx_cache[device.label()] = tx_arms(work, header, cells, device)
-        tx = tx_cache[device.label()]
+        key = (device.label(), candidate.tx_loads)
+        if key not in tx_cache:
+            tx_cache[key] = tx_arms(work, header, cells, device, candidate.tx_loads)
+        tx = tx_cache[key]
         if candidate.wiring:
             tx = shunt_wiring(tx, WIRING["shunt"])
         core, volts = candidate_core_arms(work, header, cells, candidate)
@@ -724,7 +743,8 @@ def table(paths, run):
             f"| {name}{mark} | {size['count']} x {size['stack_um'] / 1000:.2f} mm "
             f"({size['stack']}, tub {size['stack_tub_um'][0]:.0f} x {size['stack_tub_um'][1]:.0f} um) "
             f"| {comp} | {size['shunt_um'] / 1000:.2f} mm ({size['shunt']}) "
-            f"| {size['tx_series_um'] / 1000:.2f} mm ({size['tx_series']}) "
+            f"| {size['tx_series_um'] / 1000:.2f} mm ({size['tx_series']})"
+            f"{', layout loads' if size.get('tx_loads') else ''} "
             f"| {results[0]['candidates'][name]['notes'] or ''}{'' if size['wiring'] else ', no wiring'} |")
     for result in results:
         lines += ["", f"At {result['corner']} (losses and isolation in dB; P1dB the first limit, dBm; "
