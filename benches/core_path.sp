@@ -12,23 +12,23 @@ vvddl vddl 0 {vlogic}
 vmid mid 0 {vdd/2}
 
 * RECEIVE
-xreceive a_r b_r rx_r gs_r gsh_r mid vddh vddl 0 on_r t1_r t2_r t3_r ts_r
-+ b1_r b2_r b3_r bs_r rx_core
+xreceive a_r b_r rx_r gs_r gsh_r mid vddh vddl 0 on_r t1_r t2_r ts_r
++ b1_r b2_r bs_r rx_core
 von_r on_r 0 {vlogic}
 va_r a_r 0 dc {vdd/2} ac 1
 vrx_r rx_r 0 0
 
 * STACK
-xstack a_s b_s rx_s gs_s gsh_s mid vddh vddl 0 on_s t1_s t2_s t3_s ts_s
-+ b1_s b2_s b3_s bs_s rx_core
+xstack a_s b_s rx_s gs_s gsh_s mid vddh vddl 0 on_s t1_s t2_s ts_s
++ b1_s b2_s bs_s rx_core
 von_s on_s 0 {vlogic}
 va_s a_s 0 dc {vdd/2} ac 1
 vb_s b_s 0 dc {vdd/2}
 rrx_s rx_s 0 1meg
 
 * TRANSMIT
-xsend a_t b_t rx_t gs_t gsh_t mid vddh vddl 0 on_t t1_t t2_t t3_t ts_t
-+ b1_t b2_t b3_t bs_t rx_core
+xsend a_t b_t rx_t gs_t gsh_t mid vddh vddl 0 on_t t1_t t2_t ts_t
++ b1_t b2_t bs_t rx_core
 von_t on_t 0 0
 va_t a_t 0 dc {vdd/2}
 vb_t b_t 0 dc {vdd/2} ac 1
