@@ -49,12 +49,18 @@ set shifter_tracks {in inverted latch_set latch_reset q qb sense_mid absent vddl
 
 # FLOOR PLAN (spacings for the substrate network)
 set tub_gap 8            ;# deep n-well to deep n-well in the stack, a tap strip between
-set shunt_gap 200        ;# deep n-well of the stack's RX-side tub to the shunt's
+set shunt_gap 200        ;# deep n-well of the stack's RX-side tub to the shunt's, at least
 set tub_margin 1.63      ;# device p-well edge to deep n-well edge: ring 1.03 inside, 0.6 space
 set bus_space 0.28       ;# metal2 wider than 3 um (met2.3b)
-set trunk_w 3            ;# vertical metal2 of each node between the tubs
 set res_pitch 4          ;# float resistors under each tub
 set rail_w 2
+set array_space 6        ;# capacitor array to the tap strip beside it
+
+# RF METAL: each device's drain sheet over one half and its source sheet over the other
+set split4 1.0           ;# metal4 gap between a device's drain and source sheets
+set inset5 0.5           ;# metal5 in from its metal4 sheet on every side (met5.2: 1.6 um apart)
+set bar_h 4              ;# metal4 bar feeding each array's top plates along its top side, 0.5 um over it (met4.5b)
+set strip_h 5            ;# metal3 strip joining each array's bottom plates along its lower side
 
 # GENERATOR GEOMETRY (sky130A.tcl mos_draw, res_draw and cap_draw at these sizes)
 set finger_pitch [expr {$l_switch + 0.29}]   ;# gate, two spaces and a shared contact
@@ -71,21 +77,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via with its two metals grown to the enclosure rules
+# a via with its two metals grown to the enclosure rules; a large area becomes an array of cuts
 proc via {type x1 y1 x2 y2} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $type]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $type]
-    set grow [dict get {via1 0.03 via2 0.05 via3 0.065} $type]
-    rect $lower [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    rect $upper [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $type]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $type]
+    set grow_lower [dict get {via1 0.03 via2 0.05 via3 0.065 via4 0.19} $type]
+    set grow_upper [dict get {via1 0.03 via2 0.05 via3 0.065 via4 0.31} $type]
+    rect $lower [expr {$x1 - $grow_lower}] [expr {$y1 - $grow_lower}] [expr {$x2 + $grow_lower}] [expr {$y2 + $grow_lower}]
+    rect $upper [expr {$x1 - $grow_upper}] [expr {$y1 - $grow_upper}] [expr {$x2 + $grow_upper}] [expr {$y2 + $grow_upper}]
     rect $type $x1 $y1 $x2 $y2
 }
 
-# metal2 trunk at x up to a metal4 line at y: via2, a metal3 jog, via3
-proc m2_to_m4 {x y} {
-    via via2 [expr {$x - 0.6}] [expr {$y - 2.0}] [expr {$x + 0.6}] [expr {$y - 1.2}]
-    rect metal3 [expr {$x - 0.7}] [expr {$y - 2.1}] [expr {$x + 0.7}] [expr {$y + 0.5}]
-    via via3 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.4}]
+# RF sheet: metal4 with metal5 over it, joined by a via4 array where vias4 is 1
+proc sheet {x1 y1 x2 y2 {vias4 1}} {
+    global inset5
+    rect metal4 $x1 $y1 $x2 $y2
+    set d $inset5
+    rect metal5 [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
+    if {$vias4} {
+        set d [expr {$inset5 + 0.35}]
+        rect via4 [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
+    }
+}
+
+# a resistor's lower terminal at (x, lo) down in metal2 to a via stack on the metal4 sheet at y
+proc drop_to_sheet {x lo y} {
+    via via1 [expr {$x - 0.13}] [expr {$lo - 0.5}] [expr {$x + 0.13}] [expr {$lo + 0.5}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$lo + 0.5}]
+    via via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
 proc place {cell name x y} {
@@ -132,20 +152,70 @@ foreach {cell w nf rows} [list $series_cell $series_w $series_nf $series_rows \
     if {abs($px - $fx - 0.995) > 0.01 || abs($py - $fy) > 0.01} {
         error "generator geometry changed: $cell half size $px $py"
     }
+    # every n-diffusion within 15 um of its half's guard ring (LU.2.1)
+    if {min($px, $py) - 1.29 > 15} {
+        error "LU.2.1: $cell is too wide and too tall for its guard ring, use more fingers or rows"
+    }
     set half($cell) [list $px $py]
 }
 foreach cell [list $float_cell $drain_cell $return_cell $comp1_cell $comp2_cell $block_cell $return_cap_cell $delay_cell] {
     set half($cell) [half_size $cell]
 }
+foreach {cell nx ny} [list $block_cell $block_nx $block_ny $return_cap_cell $return_nx $return_ny] {
+    lassign $half($cell) hx hy
+    if {abs(2 * $hx - $nx * $unit_pitch_x + 1.2) > 0.01 || abs(2 * $hy - $ny * $unit_pitch_y) > 0.01} {
+        error "generator geometry changed: $cell half size $hx $hy"
+    }
+}
 load rx_core
 box values 0 0 0 0
 
+# FLOOR PLAN: stack tubs from x = 0, the blocking capacitor, the shunt, its return capacitor;
+# every centre line at y = 0, the float resistors and rails below, R_SD and mid above
+lassign $half($series_cell) spx spy
+set stack_tx [expr {2 * $spx + $tub_margin}]
+set stack_ty [expr {$spy + $tub_margin}]
+set tub_pitch [expr {2 * $stack_tx + $tub_gap}]
+set stack_ring [expr {$stack_ty + $tub_gap / 2.0}]   ;# tap ring's centre line
+for {set k 0} {$k <= 3} {incr k} {
+    set xt($k) [expr {-$stack_tx - $tub_gap / 2.0 + $k * $tub_pitch}]
+}
+lassign $half($shunt_cell) hpx hpy
+set shunt_tx [expr {2 * $hpx + $tub_margin}]
+set shunt_ty [expr {$hpy + $tub_margin}]
+lassign $half($block_cell) bhx bhy
+lassign $half($return_cap_cell) chx chy
+set stack_to_shunt [expr {max($shunt_gap, 2 * $bhx + 2 * $array_space + $tub_gap)}]
+set shunt_cx [expr {2 * $tub_pitch + $stack_tx + $stack_to_shunt + $shunt_tx}]
+set xs_drain [expr {$shunt_cx - $shunt_tx - $tub_gap / 2.0}]
+set xs_ret [expr {$shunt_cx + $shunt_tx + $tub_gap / 2.0}]
+set block_x [expr {($xt(3) + $xs_drain) / 2.0}]
+set block_left [expr {$block_x - $bhx}]
+set block_right [expr {$block_x + $bhx}]
+set ret_left [expr {$xs_ret + $array_space}]
+set ret_x [expr {$ret_left + $chx}]
+set ret_right [expr {$ret_x + $chx}]
+
+# compensation capacitors over the stack, above the tap ring
+set comp_hy [expr {max([lindex $half($comp1_cell) 1], [lindex $half($comp2_cell) 1])}]
+set comp_y [expr {$stack_ring + 1.5 + $comp_hy}]
+set sheet_top [expr {$comp_y + $comp_hy + 3}]
+set block_bar [expr {$bhy + 0.5}]
+set return_bar [expr {$chy + 0.5}]
+
+# rails under the float resistors and the blocking capacitor's rx strip
+set rfy [lindex $half($float_cell) 1]
+set g_y [expr {min(-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3, -$bhy + 0.6 - $strip_h - 3)}]
+set vss_y [expr {$g_y - $rail_w - 3}]
+set vddh_y [expr {$vss_y - $rail_w - 3}]
+
 # SWITCH UNIT: the device as two halves side by side in one tub, so that every
 # n-diffusion is within 15 um of a p-tap (LU.2.1); in each row a metal2 drain bus
-# above a source bus, drains out to the left trunk, sources to the right; gate,
-# body and tub down to Rg, Rb and Rw under the tub, and those to the rails
+# above a source bus across both halves, the drain buses via-arrayed up to metal4
+# over the left half, the source buses over the right half; gate, body and tub down
+# to Rg, Rb and Rw under the tub, and those to the rails
 proc switch_unit {cell w nf rows cx tag} {
-    global finger_pitch row_extra tub_margin tub_gap trunk_w bus_space half
+    global finger_pitch row_extra tub_margin tub_gap bus_space half split4
     global res_pitch float_cell float_l res_end g_y vss_y vddh_y tubs
     lassign $half($cell) px py
     set rfy [lindex $half($float_cell) 1]
@@ -178,6 +248,7 @@ proc switch_unit {cell w nf rows cx tag} {
     set h [expr {$w / 2.0}]
     set x0 [expr {$cxl - $fx}]
     set x1 [expr {$cxr + $fx}]
+    set xm [expr {$split4 / 2.0 + 0.3}]
     for {set r 0} {$r < $rows} {incr r} {
         set yc [expr {($r - ($rows - 1) / 2.0) * ($w + $row_extra)}]
         foreach xh [list $cxl $cxr] {
@@ -190,8 +261,14 @@ proc switch_unit {cell w nf rows cx tag} {
                 }
             }
         }
-        rect metal2 [expr {$cx - $tx - $tub_gap / 2.0 - $trunk_w / 2.0}] [expr {$yc + $bus_space / 2}] [expr {$x1 + 0.16}] [expr {$yc + $h}]
-        rect metal2 [expr {$x0 - 0.16}] [expr {$yc - $h}] [expr {$cx + $tx + $tub_gap / 2.0 + $trunk_w / 2.0}] [expr {$yc - $bus_space / 2}]
+        rect metal2 [expr {$x0 - 0.16}] [expr {$yc + $bus_space / 2}] [expr {$x1 + 0.16}] [expr {$yc + $h}]
+        rect metal2 [expr {$x0 - 0.16}] [expr {$yc - $h}] [expr {$x1 + 0.16}] [expr {$yc - $bus_space / 2}]
+        # drain bus up over the left half, source bus over the right, via2 and via3 along each
+        foreach {xa xb ya yz} [list $x0 [expr {$cx - $xm}] [expr {$yc + $bus_space / 2 + 0.1}] [expr {$yc + $h - 0.1}] \
+                                   [expr {$cx + $xm}] $x1 [expr {$yc - $h + 0.1}] [expr {$yc - $bus_space / 2 - 0.1}]] {
+            via via2 $xa $ya $xb $yz
+            via via3 $xa $ya $xb $yz
+        }
         # gate pads of this row joined in metal1, above and below
         rect metal1 [expr {$x0 - 0.54}] [expr {$yc + $h + 0.16}] [expr {$x1 + 0.54}] [expr {$yc + $h + 0.39}]
         rect metal1 [expr {$x0 - 0.54}] [expr {$yc - $h - 0.39}] [expr {$x1 + 0.54}] [expr {$yc - $h - 0.16}]
@@ -232,144 +309,120 @@ proc switch_unit {cell w nf rows cx tag} {
     set tubs($tag) [list [expr {$cx - $tx}] [expr {-$ty}] [expr {$cx + $tx}] $ty]
 }
 
-# p-tap strip beside a tub, down to the vss rail, under a node's metal2 trunk
-proc trunk {x ytap y1 y2} {
-    global trunk_w vss_y
+# p-tap strip beside a tub, down to the vss rail
+proc tap_strip {x ytap} {
+    global vss_y
     box values [expr {$x - 0.085}]um [expr {-$ytap}]um [expr {$x + 0.085}]um ${ytap}um
     sky130::mvsubconn_draw
     rect viali [expr {$x - 0.085}] [expr {-$ytap}] [expr {$x + 0.085}] $ytap
     rect metal1 [expr {$x - 0.145}] $vss_y [expr {$x + 0.145}] [expr {$ytap + 0.06}]
-    rect metal2 [expr {$x - $trunk_w / 2.0}] $y1 [expr {$x + $trunk_w / 2.0}] $y2
 }
 
-# MIM array at (x, y): bottom plates joined in metal3 across the gaps, top plates
-# joined by a metal4 bar over the array; returns the bar's centre line
+# MIM array centred at (x, y): bottom plates joined in metal3 across every gap and by a
+# strip along the lower side; each column's top plates (metal4 over via3) up to the bar
+# along the top side, clear of the bottom plates' metal4 strips on the columns' right
 proc mim_array {cell name nx ny x y} {
-    global half unit_pitch_x unit_pitch_y
+    global half unit_cap unit_pitch_x unit_pitch_y bar_h strip_h
     lassign $half($cell) hx hy
     place $cell $name $x $y
     for {set k 0} {$k < $nx - 1} {incr k} {
-        set gx [expr {$x + ($k + 0.5 - $nx / 2.0) * $unit_pitch_x}]
+        set gx [expr {$x + ($k + 1 - $nx / 2.0) * $unit_pitch_x}]
         rect metal3 [expr {$gx - 0.6}] [expr {$y - $hy + 0.6}] [expr {$gx + 0.6}] [expr {$y + $hy - 0.6}]
     }
     for {set k 0} {$k < $ny - 1} {incr k} {
-        set gy [expr {$y + ($k + 0.5 - $ny / 2.0) * $unit_pitch_y}]
+        set gy [expr {$y + ($k + 1 - $ny / 2.0) * $unit_pitch_y}]
         rect metal3 [expr {$x - $hx}] [expr {$gy - 0.6}] [expr {$x + $hx}] [expr {$gy + 0.6}]
     }
-    set bar [expr {$y + $hy + 1.5}]
+    rect metal3 [expr {$x - $hx}] [expr {$y - $hy + 0.6 - $strip_h}] [expr {$x + $hx}] [expr {$y - $hy + 0.7}]
+    set top [expr {$y + $hy}]
     for {set k 0} {$k < $nx} {incr k} {
-        set sx [expr {$x + ($k - ($nx - 1) / 2.0) * $unit_pitch_x - 0.73}]
-        rect metal4 [expr {$sx - 0.26}] [expr {$y + $hy - 0.1}] [expr {$sx + 0.26}] $bar
+        set ux [expr {$x - $hx + $k * $unit_pitch_x}]
+        rect metal4 [expr {$ux + 0.395}] [expr {$top - 0.3}] [expr {$ux + $unit_cap + 0.005}] [expr {$top + 0.5 + $bar_h}]
     }
-    rect metal4 [expr {$x - $hx}] [expr {$bar - 0.6}] [expr {$x + $hx}] [expr {$bar + 0.6}]
-    return $bar
 }
 
-# single MIM beside its device: bottom plate in metal3 to the left trunk, top plate
-# in metal4 over the capacitor to the right trunk
-proc mim_across {cell name x y left right} {
-    global half
+# COMPENSATION CAPACITOR over a tub, mirrored so that its bottom plate's metal4 strip lies
+# under the left (drain) sheet and its top plate under the right (source) sheet
+proc mim_across {cell name cx y} {
+    global half split4
     lassign $half($cell) hx hy
+    set x [expr {$cx - $split4 / 2.0 - 0.5 + $hx}]
     place $cell $name $x $y
-    rect metal3 $left [expr {$y - 1}] [expr {$x - $hx + 0.1}] [expr {$y + 1}]
-    via via2 [expr {$left - 0.6}] [expr {$y - 0.4}] [expr {$left + 0.6}] [expr {$y + 0.4}]
-    set top [expr {$y + $hy + 1.5}]
-    rect metal4 [expr {$x - 1.5}] $y [expr {$x + 0.5}] [expr {$top + 0.6}]
-    rect metal4 [expr {$x - 1.5}] [expr {$top - 0.6}] [expr {$right + 0.7}] [expr {$top + 0.6}]
-    m2_to_m4 $right $top
+    sideways
 }
-
-# RAILS under everything, their heights set by the stack's float resistors
-lassign $half($series_cell) spx spy
-set stack_tx [expr {2 * $spx + $tub_margin}]
-set stack_ty [expr {$spy + $tub_margin}]
-set rfy [lindex $half($float_cell) 1]
-set g_y [expr {-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3}]
-set vss_y [expr {$g_y - $rail_w - 3}]
-set vddh_y [expr {$vss_y - $rail_w - 3}]
 
 # STACK: a | M1 | n1 | M2 | n2 | M3 | b, tubs identical, signal left to right
-set tub_pitch [expr {2 * $stack_tx + $tub_gap}]
-set stack_ring [expr {$stack_ty + $tub_gap / 2.0}]   ;# tap ring's centre line
 for {set i 1} {$i <= 3} {incr i} {
-    switch_unit $series_cell $series_w $series_nf $series_rows [expr {($i - 1) * $tub_pitch}] $i
+    set cx($i) [expr {($i - 1) * $tub_pitch}]
+    switch_unit $series_cell $series_w $series_nf $series_rows $cx($i) $i
 }
-set row_bottom [expr {-$spy + 1.29}]
-for {set k 0} {$k <= 3} {incr k} {
-    set xt($k) [expr {-$stack_tx - $tub_gap / 2.0 + $k * $tub_pitch}]
+mim_across $comp1_cell Ccomp1 $cx(1) $comp_y
+mim_across $comp2_cell Ccomp2 $cx(2) $comp_y
+set s [expr {$split4 / 2.0}]
+set row_top [expr {$spy - 1.29}]
+sheet [expr {$xt(0) - 2}] -$stack_ty [expr {$cx(1) - $s}] $sheet_top 0
+sheet [expr {$cx(1) + $s}] -$stack_ty [expr {$cx(2) - $s}] $sheet_top 0
+sheet [expr {$cx(2) + $s}] -$stack_ty [expr {$cx(3) - $s}] $sheet_top 0
+# vias4 only over the tubs: none over the compensation capacitors' top-plate contacts,
+# which are not stackable
+set d [expr {$inset5 + 0.35}]
+foreach {x1 x2} [list [expr {$xt(0) - 2}] [expr {$cx(1) - $s}] [expr {$cx(1) + $s}] [expr {$cx(2) - $s}] \
+                     [expr {$cx(2) + $s}] [expr {$cx(3) - $s}]] {
+    rect via4 [expr {$x1 + $d}] [expr {-$stack_ty + $d}] [expr {$x2 - $d}] [expr {$stack_ty - $d}]
 }
+port_label a metal4 [expr {$xt(0) - 2}] -$row_top [expr {$xt(0) - 1}] $row_top
 
-# compensation capacitors beside their devices, above the tubs, bottom plate on the ANT side
-set comp_y [expr {$stack_ring + 1.5 + [lindex $half($comp1_cell) 1]}]
-mim_across $comp1_cell Ccomp1 0 $comp_y $xt(0) $xt(1)
-mim_across $comp2_cell Ccomp2 $tub_pitch $comp_y $xt(1) $xt(2)
-
-# SHUNT, 200 um on from the stack, drain on the left
-lassign $half($shunt_cell) hpx hpy
-set shunt_tx [expr {2 * $hpx + $tub_margin}]
-set shunt_ty [expr {$hpy + $tub_margin}]
-set shunt_cx [expr {2 * $tub_pitch + $stack_tx + $shunt_gap + $shunt_tx}]
+# SHUNT beside the blocking capacitor, drain on the left
 switch_unit $shunt_cell $shunt_w $shunt_nf $shunt_rows $shunt_cx _shunt
-set xs_drain [expr {$shunt_cx - $shunt_tx - $tub_gap / 2.0}]
-set xs_ret [expr {$shunt_cx + $shunt_tx + $tub_gap / 2.0}]
 
-# BLOCKING CAPACITOR between the stack and the shunt: top plates on b, bottom on the pad
-set bhy [lindex $half($block_cell) 1]
-set block_x [expr {($xt(3) + $xs_drain) / 2.0}]
-set block_bar [mim_array $block_cell Cblock $block_nx $block_ny $block_x 0]
-rect metal4 [expr {$xt(3) - 0.7}] [expr {$block_bar - 0.6}] [expr {$xs_drain + 0.7}] [expr {$block_bar + 0.6}]
-m2_to_m4 $xt(3) $block_bar
-m2_to_m4 $xs_drain $block_bar
-rect metal3 [expr {$block_x - 1}] [expr {-$bhy + 0.1}] [expr {$block_x + 1}] [expr {-$bhy + 0.6}]
-port_label rx metal3 [expr {$block_x - 1}] [expr {-$bhy + 0.1}] [expr {$block_x + 1}] [expr {-$bhy + 0.6}]
+# BLOCKING CAPACITOR between the stack and the shunt: top plates on b, bottom plates on rx
+mim_array $block_cell Cblock $block_nx $block_ny $block_x 0
+set b_top [expr {$block_bar + $bar_h}]
+sheet [expr {$cx(3) + $s}] -$stack_ty [expr {$block_left - 0.5}] $b_top
+sheet [expr {$block_left - 1}] $block_bar [expr {$xs_drain - 1}] $b_top
+sheet [expr {$xs_drain - 2}] -$shunt_ty [expr {$shunt_cx - $s}] $b_top
+rect metal5 [expr {$cx(3) + $s + $inset5}] [expr {-$bhy}] [expr {$shunt_cx - $s - $inset5}] [expr {$b_top - $inset5}]
+port_label b metal4 [expr {$xt(3) - 0.5}] -0.5 [expr {$xt(3) + 0.5}] 0.5
+set y_strip [expr {-$bhy + 0.6 - $strip_h}]
+port_label rx metal3 [expr {$block_x - 1}] $y_strip [expr {$block_x + 1}] [expr {$y_strip + $strip_h}]
 
-# RETURN CAPACITOR right of the shunt, tops level with the blocking capacitor's
-lassign $half($return_cap_cell) chx chy
-set ret_x [expr {$xs_ret + $trunk_w / 2.0 + 6 + $chx}]
-set ret_y [expr {$bhy - $chy}]
-set ret_bar [mim_array $return_cap_cell Creturn $return_nx $return_ny $ret_x $ret_y]
-rect metal4 [expr {$xs_ret - 0.7}] [expr {$ret_bar - 0.6}] [expr {$ret_x - $chx + 1}] [expr {$ret_bar + 0.6}]
-m2_to_m4 $xs_ret $ret_bar
-# its bottom plate to vss at the rail's end, the vias clear of the MIM (capm.8)
-set xv [expr {$ret_x - $chx - 5}]
-rect metal3 [expr {$xv + 2}] [expr {$vss_y - 1.7}] [expr {$ret_x - $chx + 0.5}] [expr {$vss_y - 0.3}]
-via via2 [expr {$xv + 2.2}] [expr {$vss_y - 1.6}] [expr {$xv + 3.4}] [expr {$vss_y - 0.4}]
-rect metal2 [expr {$xv - 0.7}] [expr {$vss_y - 1.7}] [expr {$xv + 3.5}] [expr {$vss_y - 0.3}]
-via via1 [expr {$xv - 0.6}] [expr {$vss_y - 1.6}] [expr {$xv + 0.6}] [expr {$vss_y - 0.4}]
+# RETURN CAPACITOR right of the shunt, grounded on its own vss strip
+mim_array $return_cap_cell Creturn $return_nx $return_ny $ret_x 0
+set ret_top [expr {$return_bar + $bar_h}]
+sheet [expr {$shunt_cx + $s}] -$shunt_ty [expr {$ret_left - 0.5}] $ret_top
+sheet [expr {$ret_left - 1}] $return_bar $ret_right $ret_top
+rect metal5 [expr {$shunt_cx + $s + $inset5}] [expr {-$chy}] [expr {$ret_right - $inset5}] [expr {$ret_top - $inset5}]
+set y_strip [expr {-$chy + 0.6 - $strip_h}]
+port_label vss metal3 [expr {$ret_x - 1}] $y_strip [expr {$ret_x + 1}] [expr {$y_strip + $strip_h}]
 
-# TRUNKS and their taps, up to the capacitors
-set bar_top [expr {$block_bar + 0.6}]
-trunk $xt(0) $stack_ring $row_bottom [expr {$comp_y + 0.5}]
-trunk $xt(1) $stack_ring $row_bottom $bar_top
-trunk $xt(2) $stack_ring $row_bottom $bar_top
-trunk $xt(3) $stack_ring $row_bottom $bar_top
+# TAP STRIPS beside every tub, and the tap rings closed above and below the tubs in li alone
+foreach k {0 1 2 3} {
+    tap_strip $xt($k) $stack_ring
+}
 set shunt_ring [expr {$shunt_ty + $tub_gap / 2.0}]
-set shunt_row_bottom [expr {-$hpy + 1.29}]
-trunk $xs_drain $shunt_ring $shunt_row_bottom $bar_top
-trunk $xs_ret $shunt_ring $shunt_row_bottom $bar_top
-# the tap rings closed above and below the tubs in li alone, under the drops
+tap_strip $xs_drain $shunt_ring
+tap_strip $xs_ret $shunt_ring
 foreach {x1 x2 yr} [list $xt(0) $xt(3) $stack_ring $xs_drain $xs_ret $shunt_ring] {
     foreach y [list [expr {-$yr}] $yr] {
         box values [expr {$x1 - 0.085}]um [expr {$y - 0.085}]um [expr {$x2 + 0.085}]um [expr {$y + 0.085}]um
         sky130::mvsubconn_draw
     }
 }
-port_label a metal2 [expr {$xt(0) - 0.5}] -0.5 [expr {$xt(0) + 0.5}] 0.5
-port_label b metal2 [expr {$xt(3) - 0.5}] -0.5 [expr {$xt(3) + 0.5}] 0.5
 
-# R_SD TO MID over the trunks: n1, n2, b (the blocking capacitor's) and ret
-set dhy [lindex $half($drain_cell) 1]
-set r_bottom [expr {$bar_top + 2}]
+# R_SD TO MID above everything: n1, n2, b (the blocking capacitor's) and ret
+set dhy [expr {max([lindex $half($drain_cell) 1], [lindex $half($return_cell) 1])}]
+set r_bottom [expr {max($sheet_top, $b_top, $ret_top) + 3}]
 set mid_y [expr {$r_bottom + 2 * $dhy + 2}]
-foreach {x cell name l} [list $xt(1) $drain_cell Rdrain1 $drain_l $xt(2) $drain_cell Rdrain2 $drain_l \
-                             $xt(3) $return_cell Rblock $return_l $xs_ret $return_cell Rreturn $return_l] {
+foreach {x cell name l y} [list $xt(1) $drain_cell Rdrain1 $drain_l [expr {$sheet_top - 0.8}] \
+                               $xt(2) $drain_cell Rdrain2 $drain_l [expr {$sheet_top - 0.8}] \
+                               $xt(3) $return_cell Rblock $return_l [expr {$b_top - 0.8}] \
+                               $xs_ret $return_cell Rreturn $return_l [expr {$ret_top - 0.8}]] {
     set hy [lindex $half($cell) 1]
     set yc [expr {$r_bottom + $hy}]
     place $cell $name $x $yc
     set lo [expr {$yc - $l / 2.0 - $res_end}]
     set hi [expr {$yc + $l / 2.0 + $res_end}]
-    rect metal2 [expr {$x - 0.4}] [expr {$bar_top - 1}] [expr {$x + 0.4}] [expr {$lo + 0.5}]
-    via via1 [expr {$x - 0.13}] [expr {$lo - 0.5}] [expr {$x + 0.13}] [expr {$lo + 0.5}]
+    drop_to_sheet $x $lo $y
     rect metal1 [expr {$x - 0.2}] $hi [expr {$x + 0.2}] $mid_y
 }
 
@@ -526,7 +579,7 @@ set x_left [expr {$xt(0) - 4}]
 set x_right [expr {$xs_ret + 4}]
 rect metal2 $x_left [expr {$g_y - $rail_w}] [expr {$x_q + 0.4}] $g_y
 rect metal2 [expr {$x_qb - 0.4}] [expr {$g_y - $rail_w}] $x_right $g_y
-rect metal1 $x_left [expr {$vss_y - $rail_w}] [expr {$xv + 0.6}] $vss_y
+rect metal1 $x_left [expr {$vss_y - $rail_w}] $x_right $vss_y
 rect metal3 $x_left [expr {$vddh_y - $rail_w}] $x_right $vddh_y
 rect metal1 [expr {$xt(1) - 0.5}] $mid_y [expr {$xs_ret + 0.5}] [expr {$mid_y + $rail_w}]
 port_label g_series metal2 $x_left [expr {$g_y - $rail_w}] [expr {$x_left + 2}] $g_y
@@ -535,17 +588,7 @@ port_label vss metal1 $x_left [expr {$vss_y - $rail_w}] [expr {$x_left + 2}] $vs
 port_label vddh metal3 $x_left [expr {$vddh_y - $rail_w}] [expr {$x_left + 2}] $vddh_y
 port_label mid metal1 [expr {$xt(1) - 0.5}] $mid_y [expr {$xt(1) + 1.5}] [expr {$mid_y + $rail_w}]
 
-# DRAWN TUBS (for the tub junctions in the level above and the substrate network)
-foreach tag {1 2 3 _shunt} {
-    lassign $tubs($tag) x1 y1 x2 y2
-    set w [expr {$x2 - $x1}]
-    set h [expr {$y2 - $y1}]
-    puts [format "tub%s deep n-well %.2f x %.2f um, %.1f um2, %.1f um; n-well outline %.1f um2, %.1f um; body p-well %.1f um2, %.1f um" \
-        $tag $w $h [expr {$w * $h}] [expr {2 * ($w + $h)}] \
-        [expr {($w + 1.1) * ($h + 1.1)}] [expr {2 * ($w + $h + 2.2)}] \
-        [expr {($w - 2.06) * ($h - 2.06)}] [expr {2 * ($w + $h - 4.12)}]]
-}
-puts [format "stack tubs %.2f um apart; stack to shunt %.2f um (deep n-well edges)" $tub_gap $shunt_gap]
+puts [format "stack tubs %.2f um apart; stack to shunt %.2f um (deep n-well edges)" $tub_gap $stack_to_shunt]
 
 # OUTPUT
 catch {cellname delete (UNNAMED)}
