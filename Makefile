@@ -66,15 +66,19 @@ endef
 build/standin/%.spice: build/netlist/%.spice
 	$(standin_copy)
 
-# the RX core's tub junctions are hand-written in ip/
-build/standin/%.spice: ip/%.spice
-	$(standin_copy)
+# THE DRAWN RX CORE'S TUB JUNCTIONS AND TUB SIDES, FROM ITS GDS
+# (Magic extracts no tub junction; rx_core_tubs places them in the level above)
+TUBS := build/netlist/rx_core_tubs.spice build/netlist/rx_core_sides.spice
+$(TUBS) &: build/layout/rx_core.gds scripts/rx_core_tubs.py
+	@mkdir -p build/netlist
+	$(PYTHON_EXE) scripts/rx_core_tubs.py $< --tubs tub1 tub2 tub3 tub_shunt -o build/netlist/rx_core_tubs.spice \
+	  --side side_rx_series=tub1,tub2,tub3 --side side_rx_shunt=tub_shunt --sides build/netlist/rx_core_sides.spice
 
 # THE DRAWN RX CORE'S EXTRACTION, AS THE BENCHES SIMULATE IT
 # Magic's, through signoff's own extraction of the analog configuration, then its well
 # capacitors removed where rx_core_tubs places the junctions and each device's fingers merged
 EXTRACTED := build/extracted/rx_core.own.spice
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(TUBS)
 
 build/extracted/rx_core.spice: build/layout/rx_core.gds build/netlist/rx_core.spice signoff/rx_core.toml
 	$(SIGNOFF) extract signoff/rx_core.toml rx_core

@@ -22,9 +22,10 @@ xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
 * the ring on four sides, rsq*3/(4 a).
 .param subnet=0 subscale=1 rsq={29.5k*50/200} spread={rsq/(8*3.1416)} dring=3
 * TX tubs, not drawn: sides the square roots of their junction areas, rings 3 um out.
-* RX tubs, drawn (layout/rx_core.tcl): the mean of each deep n-well's sides (stack 48.32 x
-* 59.29 um, shunt 46.74 x 39.11 um), and their tap strips 4 um out, in the middle of the gap
-.param side_tx_series=54.0 side_tx_shunt=37.6 side_rx_series=53.8 side_rx_shunt=42.9 dring_rx=4
+* RX tubs, drawn (layout/rx_core.tcl): the mean of each deep n-well's sides, read from the GDS
+* (side_rx_series, side_rx_shunt), and their tap strips 4 um out, in the middle of the gap
+.param side_tx_series=54.0 side_tx_shunt=37.6 dring_rx=4
+.include build/netlist/rx_core_sides.spice
 .param ring_tx_series={subscale*(spread + rsq*dring/(4*side_tx_series))}
 .param ring_tx_shunt={subscale*(spread + rsq*dring/(4*side_tx_shunt))}
 .param ring_rx_series={subscale*(spread + rsq*dring_rx/(4*side_rx_series))}

@@ -1,22 +1,0 @@
-* Tub junctions of the drawn RX core, hand-written at the drawn areas and perimeters
-* (layout/rx_core.tcl prints them). Magic's SKY130 extraction gives no pw2dn or ps2dn for a
-* deep n-well tub, so rx_core brings every tub and body out as a port and the level above places
-* the junctions here, for the schematic and the extracted view alike. The stand-in copy
-* (build/standin/rx_core_tubs.spice) renames the two kit junctions, as for the other cells.
-* body: the device's p-well inside its tub (pw2dn, anode on the body)
-* sub: the substrate under the tub (ps2dn, anode on the substrate pin)
-.subckt rx_core_tubs tub1 tub2 tub3 tub_shunt body1 body2 body3 body_shunt
-+ sub1 sub2 sub3 sub_shunt
-
-* STACK TUBS: 48.32 x 59.29 um deep n-well each, the p-well 2.06 um in from its edge
-XDbody1 body1 tub1 sky130_fd_pr__model__parasitic__diode_pw2dn area=2647.5 perim=207.0
-XDsubstrate1 sub1 tub1 sky130_fd_pr__model__parasitic__diode_ps2dn area=2864.9 perim=215.2
-XDbody2 body2 tub2 sky130_fd_pr__model__parasitic__diode_pw2dn area=2647.5 perim=207.0
-XDsubstrate2 sub2 tub2 sky130_fd_pr__model__parasitic__diode_ps2dn area=2864.9 perim=215.2
-XDbody3 body3 tub3 sky130_fd_pr__model__parasitic__diode_pw2dn area=2647.5 perim=207.0
-XDsubstrate3 sub3 tub3 sky130_fd_pr__model__parasitic__diode_ps2dn area=2864.9 perim=215.2
-
-* SHUNT TUB: 46.74 x 39.11 um
-XDbody_shunt body_shunt tub_shunt sky130_fd_pr__model__parasitic__diode_pw2dn area=1655.4 perim=163.5
-XDsubstrate_shunt sub_shunt tub_shunt sky130_fd_pr__model__parasitic__diode_ps2dn area=1828.0 perim=171.7
-.ends

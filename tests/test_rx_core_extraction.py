@@ -1,0 +1,47 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "rx_core_extraction.py"
+WELLS = [("tub1", "body1"), ("tub2", "body2"), ("tub3", "body3"), ("tub_shunt", "body_shunt")]
+
+
+def netlist(plate_cap):
+    lines = [".subckt rx_core a b rx vss tub1 tub2 tub3 tub_shunt body1 body2 body3 body_shunt"]
+    for k, (tub, body) in enumerate(WELLS):
+        lines += [f"Cw{2 * k} {tub} vss 3e-13", f"Cw{2 * k + 1} {body} {tub} 3e-13",
+                  f"X{k} a g{k} b {body} sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=1 as=1 ps=1 w=8 l=0.5",
+                  f"XR{k} g{k} {tub} vss sky130_fd_pr__res_high_po w=0.35 l=33"]
+    lines += ["XC1 b rx sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+              "XC2 b rx sky130_fd_pr__cap_mim_m3_1 l=30 w=30"]
+    if plate_cap is not None:
+        lines.append(f"Cw20 rx b {plate_cap}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def run(tmp_path, plate_cap):
+    source = tmp_path / "magic.spice"
+    source.write_text(netlist(plate_cap))
+    out = tmp_path / "own.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), "-o", str(out)],
+                            capture_output=True, text=True)
+    return result, out
+
+
+def test_mim_overlap_found_and_kept(tmp_path):
+    # two 30 um units: 2 x 79.0 fF of overlap, inside the 200 fF between the plates
+    result, out = run(tmp_path, 200e-15)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "* MIM overlap kept, b to rx: 158.0 fF" in text
+    assert "Cw20 rx b 2e-13" in text
+    assert "\nCw0 tub1 vss" not in text
+
+
+@pytest.mark.parametrize("plate_cap", [None, 150e-15])
+def test_missing_overlap_fails(tmp_path, plate_cap):
+    result, _ = run(tmp_path, plate_cap)
+    assert result.returncode != 0
+    assert "MIM overlap not found" in result.stderr

@@ -77,7 +77,7 @@ The sign-off, `signoff/mikstak.toml`, simulates the kit's combined models. Those
 |---|---|
 | `xschem/` | leaf cells, the sources of the netlists (`make netlist`) |
 | `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic) |
-| `ip/rx_core_tubs.spice` | the drawn RX core's tub junctions, in the level above the core |
+| `scripts/rx_core_tubs.py` | the drawn RX core's tub junctions (rx_core_tubs, the level above the core) and tub sides, read from its GDS |
 | `rtl/seq_bbm.sv`, `logic/` | the sequencer, its synthesis (`make seq`) and its OpenROAD flow and timing bench (`make flow`, `seq_flow`) |
 | `model/` | the closed-form model of loss, isolation, compression and noise, and its bench (`python3 -m model`) |
 | `layout/` | the RX core drawn in Magic Tcl (`make layout`), its picture's script |
