@@ -59,7 +59,7 @@ set array_space 6        ;# capacitor array to the tap strip beside it
 # RF METAL: each device's drain sheet over one half and its source sheet over the other
 set split4 1.0           ;# metal4 gap between a device's drain and source sheets
 set inset5 0.5           ;# metal5 in from its metal4 sheet on every side (met5.2: 1.6 um apart)
-set bar_h 4              ;# metal4 bar feeding each array's top plates along its top side, 0.5 um over it (met4.5b)
+set bar_h 4              ;# metal4 bars feeding each array's top plates along its top and lower sides, 0.5 um out (met4.5b)
 set strip_h 5            ;# metal3 strip joining each array's bottom plates along its lower side
 
 # GENERATOR GEOMETRY (sky130A.tcl mos_draw, res_draw and cap_draw at these sizes)
@@ -202,6 +202,8 @@ set comp_y [expr {$stack_ring + 1.5 + $comp_hy}]
 set sheet_top [expr {$comp_y + $comp_hy + 3}]
 set block_bar [expr {$bhy + 0.5}]
 set return_bar [expr {$chy + 0.5}]
+set block_low [expr {-$bhy - 0.5 - $bar_h}]    ;# the lower bars' bottom edges
+set return_low [expr {-$chy - 0.5 - $bar_h}]
 
 # rails under the float resistors and the blocking capacitor's rx strip
 set rfy [lindex $half($float_cell) 1]
@@ -319,8 +321,8 @@ proc tap_strip {x ytap} {
 }
 
 # MIM array centred at (x, y): bottom plates joined in metal3 across every gap and by a
-# strip along the lower side; each column's top plates (metal4 over via3) up to the bar
-# along the top side, clear of the bottom plates' metal4 strips on the columns' right
+# strip along the lower side; each column's top plates (metal4 over via3) out to the bars
+# along the top and lower sides, clear of the bottom plates' metal4 strips on the columns' right
 proc mim_array {cell name nx ny x y} {
     global half unit_cap unit_pitch_x unit_pitch_y bar_h strip_h
     lassign $half($cell) hx hy
@@ -338,6 +340,7 @@ proc mim_array {cell name nx ny x y} {
     for {set k 0} {$k < $nx} {incr k} {
         set ux [expr {$x - $hx + $k * $unit_pitch_x}]
         rect metal4 [expr {$ux + 0.395}] [expr {$top - 0.3}] [expr {$ux + $unit_cap + 0.005}] [expr {$top + 0.5 + $bar_h}]
+        rect metal4 [expr {$ux + 0.395}] [expr {$y - $hy - 0.5 - $bar_h}] [expr {$ux + $unit_cap + 0.005}] [expr {$y - $hy + 0.3}]
     }
 }
 
@@ -379,21 +382,26 @@ switch_unit $shunt_cell $shunt_w $shunt_nf $shunt_rows $shunt_cx _shunt
 mim_array $block_cell Cblock $block_nx $block_ny $block_x 0
 set b_top [expr {$block_bar + $bar_h}]
 sheet [expr {$cx(3) + $s}] -$stack_ty [expr {$block_left - 0.5}] $b_top
+sheet [expr {$xt(3) - 2}] $block_low [expr {$block_left - 0.5}] [expr {-$stack_ty + 1}]
 sheet [expr {$block_left - 1}] $block_bar [expr {$xs_drain - 1}] $b_top
-sheet [expr {$xs_drain - 2}] -$shunt_ty [expr {$shunt_cx - $s}] $b_top
-rect metal5 [expr {$cx(3) + $s + $inset5}] [expr {-$bhy}] [expr {$shunt_cx - $s - $inset5}] [expr {$b_top - $inset5}]
+sheet [expr {$block_left - 1}] $block_low [expr {$xs_drain - 1}] [expr {$block_low + $bar_h}]
+sheet [expr {$xs_drain - 2}] $block_low [expr {$shunt_cx - $s}] $b_top
+rect metal5 [expr {$cx(3) + $s + $inset5}] [expr {$block_low + $inset5}] [expr {$shunt_cx - $s - $inset5}] [expr {$b_top - $inset5}]
 port_label b metal4 [expr {$xt(3) - 0.5}] -0.5 [expr {$xt(3) + 0.5}] 0.5
 set y_strip [expr {-$bhy + 0.6 - $strip_h}]
 port_label rx metal3 [expr {$block_x - 1}] $y_strip [expr {$block_x + 1}] [expr {$y_strip + $strip_h}]
 
-# RETURN CAPACITOR right of the shunt, grounded on its own vss strip
+# RETURN CAPACITOR right of the shunt, its bottom plates grounded on a vss strip of their own
+# along the array's left side, under the ret sheet and next to the shunt
 mim_array $return_cap_cell Creturn $return_nx $return_ny $ret_x 0
 set ret_top [expr {$return_bar + $bar_h}]
-sheet [expr {$shunt_cx + $s}] -$shunt_ty [expr {$ret_left - 0.5}] $ret_top
+sheet [expr {$shunt_cx + $s}] $return_low [expr {$ret_left - 0.5}] $ret_top
 sheet [expr {$ret_left - 1}] $return_bar $ret_right $ret_top
-rect metal5 [expr {$shunt_cx + $s + $inset5}] [expr {-$chy}] [expr {$ret_right - $inset5}] [expr {$ret_top - $inset5}]
-set y_strip [expr {-$chy + 0.6 - $strip_h}]
-port_label vss metal3 [expr {$ret_x - 1}] $y_strip [expr {$ret_x + 1}] [expr {$y_strip + $strip_h}]
+sheet [expr {$ret_left - 1}] $return_low $ret_right [expr {$return_low + $bar_h}]
+rect metal5 [expr {$shunt_cx + $s + $inset5}] [expr {$return_low + $inset5}] [expr {$ret_right - $inset5}] [expr {$ret_top - $inset5}]
+set x_ground [expr {$xs_ret + 1.5}]
+rect metal3 $x_ground [expr {-$chy + 0.6 - $strip_h}] [expr {$ret_left + 0.1}] [expr {$chy - 0.6}]
+port_label vss metal3 $x_ground -1 [expr {$x_ground + 2}] 1
 
 # TAP STRIPS beside every tub, and the tap rings closed above and below the tubs in li alone
 foreach k {0 1 2 3} {
