@@ -65,17 +65,22 @@ def well_caps(lines):
         wanted[frozenset((tub, "vss"))] = f"{tub} to the substrate"
         wanted[frozenset((body, tub))] = f"{body} to {tub}"
     found = {key: [] for key in wanted}
-    kept = []
     for line in lines:
         f = line.split()
         if len(f) >= 4 and f[0][0] in "cC" and frozenset(f[1:3]) in wanted:
             found[frozenset(f[1:3])].append(line)
-        else:
-            kept.append(line)
-    bad = [f"{wanted[k]}: {len(v)} capacitors" for k, v in found.items() if len(v) != 1]
+    # The return capacitor's own vss strip, joined to vss, can add a small coupling capacitor
+    # beside a tub's well capacitor: the well capacitor is the largest, and the rest stay.
+    bad, removed = [], []
+    for key, caps in found.items():
+        caps.sort(key=lambda line: float(line.split()[3]), reverse=True)
+        if not caps or sum(float(c.split()[3]) for c in caps[1:]) > 0.05 * float(caps[0].split()[3]):
+            bad.append(f"{wanted[key]}: {len(caps)} capacitors")
+            continue
+        removed.append(caps[0])
     if bad:
         sys.exit("rx_core_extraction: " + "; ".join(bad))
-    return kept, [v[0] for v in found.values()]
+    return [line for line in lines if line not in removed], removed
 
 
 def mim_overlap(lines):

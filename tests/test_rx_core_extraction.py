@@ -45,3 +45,21 @@ def test_missing_overlap_fails(tmp_path, plate_cap):
     result, _ = run(tmp_path, plate_cap)
     assert result.returncode != 0
     assert "MIM overlap not found" in result.stderr
+
+
+def test_well_capacitor_is_the_largest(tmp_path):
+    source = tmp_path / "magic.spice"
+    text = netlist(200e-15).replace(".ends", "Cw30 tub1 vss 1e-16\n.ends")
+    source.write_text(text)
+    out = tmp_path / "own.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), "-o", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert "* removed: Cw0 tub1 vss 3e-13" in lines
+    assert "Cw30 tub1 vss 1e-16" in lines and "Cw0 tub1 vss 3e-13" not in lines
+    # a second capacitor as large as the well's is not a coupling: the script stops
+    source.write_text(netlist(200e-15).replace(".ends", "Cw30 tub1 vss 2e-13\n.ends"))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), "-o", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
