@@ -205,9 +205,9 @@ set return_bar [expr {$chy + 0.5}]
 set block_low [expr {-$bhy - 0.5 - $bar_h}]    ;# the lower bars' bottom edges
 set return_low [expr {-$chy - 0.5 - $bar_h}]
 
-# rails under the float resistors and the blocking capacitor's rx strip
+# rails under the float resistors and the blocking capacitor's lower bar
 set rfy [lindex $half($float_cell) 1]
-set g_y [expr {min(-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3, -$bhy + 0.6 - $strip_h - 3)}]
+set g_y [expr {min(-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3, $block_low - 3)}]
 set vss_y [expr {$g_y - $rail_w - 3}]
 set vddh_y [expr {$vss_y - $rail_w - 3}]
 
