@@ -59,7 +59,7 @@ set array_space 6        ;# capacitor array to the tap strip beside it
 # RF METAL: each device's drain sheet over one half and its source sheet over the other
 set split4 1.0           ;# metal4 gap between a device's drain and source sheets
 set inset5 0.5           ;# metal5 in from its metal4 sheet on every side (met5.2: 1.6 um apart)
-set bar_h 4              ;# metal4 bars feeding each array's top plates along its top and lower sides, 0.5 um out (met4.5b)
+set bar_h 4              ;# metal4 bars along each array's top and lower sides, 0.5 um out (met4.5b)
 set strip_h 5            ;# metal3 strip joining each array's bottom plates along its lower side
 
 # GENERATOR GEOMETRY (sky130A.tcl mos_draw, res_draw and cap_draw at these sizes)
@@ -88,13 +88,13 @@ proc via {type x1 y1 x2 y2} {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# RF sheet: metal4 with metal5 over it, joined by a via4 array where vias4 is 1
-proc sheet {x1 y1 x2 y2 {vias4 1}} {
+# RF sheet: metal4 with metal5 over it, joined by a via4 array unless with_via4 is 0
+proc sheet {x1 y1 x2 y2 {with_via4 1}} {
     global inset5
     rect metal4 $x1 $y1 $x2 $y2
     set d $inset5
     rect metal5 [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
-    if {$vias4} {
+    if {$with_via4} {
         set d [expr {$inset5 + 0.35}]
         rect via4 [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
     }
@@ -366,7 +366,7 @@ set row_top [expr {$spy - 1.29}]
 sheet [expr {$xt(0) - 2}] -$stack_ty [expr {$cx(1) - $s}] $sheet_top 0
 sheet [expr {$cx(1) + $s}] -$stack_ty [expr {$cx(2) - $s}] $sheet_top 0
 sheet [expr {$cx(2) + $s}] -$stack_ty [expr {$cx(3) - $s}] $sheet_top 0
-# vias4 only over the tubs: none over the compensation capacitors' top-plate contacts,
+# via4 only over the tubs: none over the compensation capacitors' top-plate contacts,
 # which are not stackable
 set d [expr {$inset5 + 0.35}]
 foreach {x1 x2} [list [expr {$xt(0) - 2}] [expr {$cx(1) - $s}] [expr {$cx(1) + $s}] [expr {$cx(2) - $s}] \
