@@ -25,6 +25,11 @@ return capacitors are therefore simulated 4.5 % larger than drawn. The script fi
 between each MIM's two plate nets, stops if those nets carry less, since then the extraction has
 changed, and gives the amount in the header.
 
+Wire resistance: in an extraction with resistance (make extract-rc) each net is split into pieces
+named NET__SUFFIX and joined by wire resistors. Capacitors are then matched by the net that a
+piece belongs to, a split well capacitor is removed whole, and a piece counts as connected when
+wire resistors reach a device from it.
+
 Fingers: Magic gives each finger as a transistor, 1,143 for the core, which makes every
 transient run several times slower. Fingers with the same model, length, gate, bulk and pair of
 source and drain nets are one device: they become one instance with the widths, areas and
@@ -58,6 +63,19 @@ def joined(lines):
     return out
 
 
+def net(name):
+    """the net that a piece of a resistance extraction belongs to"""
+    return name.split("__", 1)[0]
+
+
+def capacitor(line):
+    """(pair of nets, farads) of a capacitor line, or None"""
+    f = line.split()
+    if len(f) >= 4 and f[0][0] in "cC":
+        return frozenset((net(f[1]), net(f[2]))), float(f[3])
+    return None
+
+
 def well_caps(lines):
     """the lines without the well capacitors, and the removed ones"""
     wanted = {}
@@ -66,21 +84,26 @@ def well_caps(lines):
         wanted[frozenset((body, tub))] = f"{body} to {tub}"
     found = {key: [] for key in wanted}
     for line in lines:
-        f = line.split()
-        if len(f) >= 4 and f[0][0] in "cC" and frozenset(f[1:3]) in wanted:
-            found[frozenset(f[1:3])].append(line)
+        cap = capacitor(line)
+        if cap and cap[0] in wanted:
+            found[cap[0]].append(line)
     # The return capacitor's own vss strip, joined to vss, can add a small coupling capacitor
-    # beside a tub's well capacitor: the well capacitor is the largest, and the rest stay.
+    # beside a tub's well capacitor: the well capacitor is the largest, and the rest stay. With
+    # wire resistance the well capacitor is split over the pieces of its nets, and all go.
     bad, removed = [], []
     for key, caps in found.items():
-        caps.sort(key=lambda line: float(line.split()[3]), reverse=True)
-        if not caps or sum(float(c.split()[3]) for c in caps[1:]) > 0.05 * float(caps[0].split()[3]):
+        caps.sort(key=lambda line: capacitor(line)[1], reverse=True)
+        if caps and any("__" in name for c in caps for name in c.split()[1:3]):
+            removed.extend(caps)
+            continue
+        if not caps or sum(capacitor(c)[1] for c in caps[1:]) > 0.05 * capacitor(caps[0])[1]:
             bad.append(f"{wanted[key]}: {len(caps)} capacitors")
             continue
         removed.append(caps[0])
     if bad:
         sys.exit("rx_core_extraction: " + "; ".join(bad))
-    return [line for line in lines if line not in removed], removed
+    gone = set(removed)
+    return [line for line in lines if line not in gone], removed
 
 
 def mim_overlap(lines):
@@ -93,44 +116,53 @@ def mim_overlap(lines):
             p = dict(kv.split("=", 1) for kv in f[4:])
             w = float(p["w"]) - MIM_INSET
             l = float(p["l"]) - MIM_INSET
-            key = frozenset(f[1:3])
+            key = frozenset((net(f[1]), net(f[2])))
             expected[key] = expected.get(key, 0.0) + MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
     if not expected:
         sys.exit("rx_core_extraction: no cap_mim_m3_1 in the netlist")
-    largest = {}
-    for i, line in enumerate(lines):
-        f = line.split()
-        if len(f) >= 4 and f[0][0] in "cC" and frozenset(f[1:3]) in expected:
-            key = frozenset(f[1:3])
-            if key not in largest or float(f[3]) > float(lines[largest[key]].split()[3]):
-                largest[key] = i
+    between = {}
+    for line in lines:
+        cap = capacitor(line)
+        if cap and cap[0] in expected:
+            between[cap[0]] = between.get(cap[0], 0.0) + cap[1]
     bad = []
     for key, amount in expected.items():
         pair = " and ".join(sorted(key))
-        if key not in largest:
+        if key not in between:
             bad.append(f"no capacitor between {pair}")
             continue
-        value = float(lines[largest[key]].split()[3])
-        if value < amount:
-            bad.append(f"{pair}: {value * 1e15:.1f} fF, less than the MIMs' {amount * 1e15:.1f} fF")
+        if between[key] < amount:
+            bad.append(f"{pair}: {between[key] * 1e15:.1f} fF, less than the MIMs' {amount * 1e15:.1f} fF")
     if bad:
         sys.exit("rx_core_extraction: MIM overlap not found: " + "; ".join(bad))
     return expected
 
 
 def floating_nets(lines):
-    """nets that no device terminal touches, only capacitors"""
+    """nets that no device terminal touches, only capacitors (and wire resistors)"""
+    parent = {}
+
+    def root(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
     device_nets, cap_nets = set(), set()
     for line in lines:
         f = line.split()
-        if not f or f[0][0] not in "cCxX":
+        if not f or f[0][0] not in "cCxXrR":
             continue
-        if f[0][0] in "cC":
+        if f[0][0] in "rR":
+            parent[root(f[1])] = root(f[2])
+        elif f[0][0] in "cC":
             cap_nets.update(f[1:3])
         else:
             nodes = [x for x in f[1:] if "=" not in x][:-1]
             device_nets.update(nodes)
-    return sorted(cap_nets - device_nets)
+    reached = {root(name) for name in device_nets}
+    return sorted({net(name) for name in cap_nets if root(name) not in reached})
 
 
 def merged_fingers(lines):
