@@ -71,8 +71,8 @@ build/standin/%.spice: build/netlist/%.spice
 TUBS := build/netlist/rx_core_tubs.spice build/netlist/rx_core_sides.spice
 $(TUBS) &: build/layout/rx_core.gds scripts/rx_core_tubs.py
 	@mkdir -p build/netlist
-	$(PYTHON_EXE) scripts/rx_core_tubs.py $< --tubs tub1 tub2 tub3 tub_shunt -o build/netlist/rx_core_tubs.spice \
-	  --side side_rx_series=tub1,tub2,tub3 --side side_rx_shunt=tub_shunt --sides build/netlist/rx_core_sides.spice
+	$(PYTHON_EXE) scripts/rx_core_tubs.py $< --tubs tub1 tub2 tub_shunt -o build/netlist/rx_core_tubs.spice \
+	  --side side_rx_series=tub1,tub2 --side side_rx_shunt=tub_shunt --sides build/netlist/rx_core_sides.spice
 
 # THE DRAWN RX CORE'S EXTRACTION, AS THE BENCHES SIMULATE IT
 # Magic's, through signoff's own extraction of the analog configuration, then its well

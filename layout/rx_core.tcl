@@ -7,17 +7,18 @@ set l_switch 0.5         ;# all switch devices
 set series_w 8           ;# stack device: finger width
 set series_nf 26         ;# fingers a row
 set series_rows 6        ;# two halves of 6 x 26 x 8 um: 2496 um, a near-square tub
+set stack_devices 2      ;# in series from a to b
 set shunt_w 7.5          ;# shunt device
-set shunt_nf 25
-set shunt_rows 4         ;# two halves of 4 x 25 x 7.5 um: 1500 um
-set float_w 0.35         ;# Rg, Rb, Rw: 30 kohm floor (R2)
-set float_l 33
-set drain_w 0.35         ;# R_SD at n1 and n2
+set shunt_nf 17
+set shunt_rows 3         ;# two halves of 3 x 17 x 7.5 um: 765 um
+set float_w 0.35         ;# Rg, Rb, Rw
+set float_l 33           ;# stack: 31 kohm, the 30 kohm floor (R2)
+set shunt_float_l 65     ;# shunt: 61 kohm for half the stack device's width
+set drain_w 0.35         ;# R_SD at each inner stack node
 set drain_l 22
 set return_w 1           ;# R_SD of ret and of the blocking capacitor
 set return_l 12.5
-set comp1 16             ;# Ccomp1 across the ANT-side device, um square
-set comp2 9              ;# Ccomp2 across the middle device
+set comp1 8              ;# Ccomp1 across the ANT-side device, um square
 set unit_cap 30          ;# MIM unit of the large capacitors
 set block_nx 5           ;# blocking capacitor: 20 units, 36 pF
 set block_ny 4
@@ -134,10 +135,10 @@ set series_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
 set shunt_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
     w $shunt_w l $l_switch nf $shunt_nf m $shunt_rows]
 set float_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $float_w l $float_l]
+set shunt_float_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $float_w l $shunt_float_l]
 set drain_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $drain_w l $drain_l]
 set return_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w $return_w l $return_l]
 set comp1_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $comp1 l $comp1]
-set comp2_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $comp2 l $comp2]
 set block_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $unit_cap l $unit_cap nx $block_nx ny $block_ny]
 set return_cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -158,7 +159,7 @@ foreach {cell w nf rows} [list $series_cell $series_w $series_nf $series_rows \
     }
     set half($cell) [list $px $py]
 }
-foreach cell [list $float_cell $drain_cell $return_cell $comp1_cell $comp2_cell $block_cell $return_cap_cell $delay_cell] {
+foreach cell [list $float_cell $shunt_float_cell $drain_cell $return_cell $comp1_cell $block_cell $return_cap_cell $delay_cell] {
     set half($cell) [half_size $cell]
 }
 foreach {cell nx ny} [list $block_cell $block_nx $block_ny $return_cap_cell $return_nx $return_ny] {
@@ -177,7 +178,8 @@ set stack_tx [expr {2 * $spx + $tub_margin}]
 set stack_ty [expr {$spy + $tub_margin}]
 set tub_pitch [expr {2 * $stack_tx + $tub_gap}]
 set stack_ring [expr {$stack_ty + $tub_gap / 2.0}]   ;# tap ring's centre line
-for {set k 0} {$k <= 3} {incr k} {
+set last $stack_devices
+for {set k 0} {$k <= $last} {incr k} {
     set xt($k) [expr {-$stack_tx - $tub_gap / 2.0 + $k * $tub_pitch}]
 }
 lassign $half($shunt_cell) hpx hpy
@@ -186,18 +188,18 @@ set shunt_ty [expr {$hpy + $tub_margin}]
 lassign $half($block_cell) bhx bhy
 lassign $half($return_cap_cell) chx chy
 set stack_to_shunt [expr {max($shunt_gap, 2 * $bhx + 2 * $array_space + $tub_gap)}]
-set shunt_cx [expr {2 * $tub_pitch + $stack_tx + $stack_to_shunt + $shunt_tx}]
+set shunt_cx [expr {($last - 1) * $tub_pitch + $stack_tx + $stack_to_shunt + $shunt_tx}]
 set xs_drain [expr {$shunt_cx - $shunt_tx - $tub_gap / 2.0}]
 set xs_ret [expr {$shunt_cx + $shunt_tx + $tub_gap / 2.0}]
-set block_x [expr {($xt(3) + $xs_drain) / 2.0}]
+set block_x [expr {($xt($last) + $xs_drain) / 2.0}]
 set block_left [expr {$block_x - $bhx}]
 set block_right [expr {$block_x + $bhx}]
 set ret_left [expr {$xs_ret + $array_space}]
 set ret_x [expr {$ret_left + $chx}]
 set ret_right [expr {$ret_x + $chx}]
 
-# compensation capacitors over the stack, above the tap ring
-set comp_hy [expr {max([lindex $half($comp1_cell) 1], [lindex $half($comp2_cell) 1])}]
+# compensation capacitor over the stack, above the tap ring
+set comp_hy [lindex $half($comp1_cell) 1]
 set comp_y [expr {$stack_ring + 1.5 + $comp_hy}]
 set sheet_top [expr {$comp_y + $comp_hy + 3}]
 set block_bar [expr {$bhy + 0.5}]
@@ -207,7 +209,9 @@ set return_low [expr {-$chy - 0.5 - $bar_h}]
 
 # rails under the float resistors and the blocking capacitor's lower bar
 set rfy [lindex $half($float_cell) 1]
-set g_y [expr {min(-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3, $block_low - 3)}]
+set shunt_rfy [lindex $half($shunt_float_cell) 1]
+set g_y [expr {min(-$stack_ty - $tub_gap / 2.0 - 1.5 - 2 * $rfy - 3,
+                   -$shunt_ty - $tub_gap / 2.0 - 1.5 - 2 * $shunt_rfy - 3, $block_low - 3)}]
 set vss_y [expr {$g_y - $rail_w - 3}]
 set vddh_y [expr {$vss_y - $rail_w - 3}]
 
@@ -216,9 +220,9 @@ set vddh_y [expr {$vss_y - $rail_w - 3}]
 # above a source bus across both halves, the drain buses via-arrayed up to metal4
 # over the left half, the source buses over the right half; gate, body and tub down
 # to Rg, Rb and Rw under the tub, and those to the rails
-proc switch_unit {cell w nf rows cx tag} {
+proc switch_unit {cell w nf rows cx tag float_cell float_l} {
     global finger_pitch row_extra tub_margin tub_gap bus_space half split4
-    global res_pitch float_cell float_l res_end g_y vss_y vddh_y tubs
+    global res_pitch res_end g_y vss_y vddh_y tubs
     lassign $half($cell) px py
     set rfy [lindex $half($float_cell) 1]
     set fx [expr {$nf / 2.0 * $finger_pitch}]
@@ -354,40 +358,43 @@ proc mim_across {cell name cx y} {
     sideways
 }
 
-# STACK: a | M1 | n1 | M2 | n2 | M3 | b, tubs identical, signal left to right
-for {set i 1} {$i <= 3} {incr i} {
+# STACK: a | M1 | n1 | M2 | b, tubs identical, signal left to right
+for {set i 1} {$i <= $last} {incr i} {
     set cx($i) [expr {($i - 1) * $tub_pitch}]
-    switch_unit $series_cell $series_w $series_nf $series_rows $cx($i) $i
+    switch_unit $series_cell $series_w $series_nf $series_rows $cx($i) $i $float_cell $float_l
 }
 mim_across $comp1_cell Ccomp1 $cx(1) $comp_y
-mim_across $comp2_cell Ccomp2 $cx(2) $comp_y
 set s [expr {$split4 / 2.0}]
 set row_top [expr {$spy - 1.29}]
-sheet [expr {$xt(0) - 2}] -$stack_ty [expr {$cx(1) - $s}] $sheet_top 0
-sheet [expr {$cx(1) + $s}] -$stack_ty [expr {$cx(2) - $s}] $sheet_top 0
-sheet [expr {$cx(2) + $s}] -$stack_ty [expr {$cx(3) - $s}] $sheet_top 0
-# via4 only over the tubs: none over the compensation capacitors' top-plate contacts,
-# which are not stackable
+# a, then each inner node; b's sheet runs on to the blocking capacitor
+set sheet_edges [list [expr {$xt(0) - 2}] [expr {$cx(1) - $s}]]
+for {set i 1} {$i < $last} {incr i} {
+    lappend sheet_edges [expr {$cx($i) + $s}] [expr {$cx([expr {$i + 1}]) - $s}]
+}
+foreach {x1 x2} $sheet_edges {
+    sheet $x1 -$stack_ty $x2 $sheet_top 0
+}
+# via4 only over the tubs: none over the compensation capacitor's top-plate contact,
+# which is not stackable
 set d [expr {$inset5 + 0.35}]
-foreach {x1 x2} [list [expr {$xt(0) - 2}] [expr {$cx(1) - $s}] [expr {$cx(1) + $s}] [expr {$cx(2) - $s}] \
-                     [expr {$cx(2) + $s}] [expr {$cx(3) - $s}]] {
+foreach {x1 x2} $sheet_edges {
     rect via4 [expr {$x1 + $d}] [expr {-$stack_ty + $d}] [expr {$x2 - $d}] [expr {$stack_ty - $d}]
 }
 port_label a metal4 [expr {$xt(0) - 2}] -$row_top [expr {$xt(0) - 1}] $row_top
 
 # SHUNT beside the blocking capacitor, drain on the left
-switch_unit $shunt_cell $shunt_w $shunt_nf $shunt_rows $shunt_cx _shunt
+switch_unit $shunt_cell $shunt_w $shunt_nf $shunt_rows $shunt_cx _shunt $shunt_float_cell $shunt_float_l
 
 # BLOCKING CAPACITOR between the stack and the shunt: top plates on b, bottom plates on rx
 mim_array $block_cell Cblock $block_nx $block_ny $block_x 0
 set b_top [expr {$block_bar + $bar_h}]
-sheet [expr {$cx(3) + $s}] -$stack_ty [expr {$block_left - 0.5}] $b_top
-sheet [expr {$xt(3) - 2}] $block_low [expr {$block_left - 0.5}] [expr {-$stack_ty + 1}]
+sheet [expr {$cx($last) + $s}] -$stack_ty [expr {$block_left - 0.5}] $b_top
+sheet [expr {$xt($last) - 2}] $block_low [expr {$block_left - 0.5}] [expr {-$stack_ty + 1}]
 sheet [expr {$block_left - 1}] $block_bar [expr {$xs_drain - 1}] $b_top
 sheet [expr {$block_left - 1}] $block_low [expr {$xs_drain - 1}] [expr {$block_low + $bar_h}]
 sheet [expr {$xs_drain - 2}] $block_low [expr {$shunt_cx - $s}] $b_top
-rect metal5 [expr {$cx(3) + $s + $inset5}] [expr {$block_low + $inset5}] [expr {$shunt_cx - $s - $inset5}] [expr {$b_top - $inset5}]
-port_label b metal4 [expr {$xt(3) - 0.5}] -0.5 [expr {$xt(3) + 0.5}] 0.5
+rect metal5 [expr {$cx($last) + $s + $inset5}] [expr {$block_low + $inset5}] [expr {$shunt_cx - $s - $inset5}] [expr {$b_top - $inset5}]
+port_label b metal4 [expr {$xt($last) - 0.5}] -0.5 [expr {$xt($last) + 0.5}] 0.5
 set y_strip [expr {-$bhy + 0.6 - $strip_h}]
 port_label rx metal3 [expr {$block_x - 1}] $y_strip [expr {$block_x + 1}] [expr {$y_strip + $strip_h}]
 
@@ -404,27 +411,30 @@ rect metal3 $x_ground [expr {-$chy + 0.6 - $strip_h}] [expr {$ret_left + 0.1}] [
 port_label vss metal3 $x_ground -1 [expr {$x_ground + 2}] 1
 
 # TAP STRIPS beside every tub, and the tap rings closed above and below the tubs in li alone
-foreach k {0 1 2 3} {
+for {set k 0} {$k <= $last} {incr k} {
     tap_strip $xt($k) $stack_ring
 }
 set shunt_ring [expr {$shunt_ty + $tub_gap / 2.0}]
 tap_strip $xs_drain $shunt_ring
 tap_strip $xs_ret $shunt_ring
-foreach {x1 x2 yr} [list $xt(0) $xt(3) $stack_ring $xs_drain $xs_ret $shunt_ring] {
+foreach {x1 x2 yr} [list $xt(0) $xt($last) $stack_ring $xs_drain $xs_ret $shunt_ring] {
     foreach y [list [expr {-$yr}] $yr] {
         box values [expr {$x1 - 0.085}]um [expr {$y - 0.085}]um [expr {$x2 + 0.085}]um [expr {$y + 0.085}]um
         sky130::mvsubconn_draw
     }
 }
 
-# R_SD TO MID above everything: n1, n2, b (the blocking capacitor's) and ret
+# R_SD TO MID above everything: the inner stack nodes, b (the blocking capacitor's) and ret
 set dhy [expr {max([lindex $half($drain_cell) 1], [lindex $half($return_cell) 1])}]
 set r_bottom [expr {max($sheet_top, $b_top, $ret_top) + 3}]
 set mid_y [expr {$r_bottom + 2 * $dhy + 2}]
-foreach {x cell name l y} [list $xt(1) $drain_cell Rdrain1 $drain_l [expr {$sheet_top - 0.8}] \
-                               $xt(2) $drain_cell Rdrain2 $drain_l [expr {$sheet_top - 0.8}] \
-                               $xt(3) $return_cell Rblock $return_l [expr {$b_top - 0.8}] \
-                               $xs_ret $return_cell Rreturn $return_l [expr {$ret_top - 0.8}]] {
+set to_mid {}
+for {set k 1} {$k < $last} {incr k} {
+    lappend to_mid $xt($k) $drain_cell Rdrain$k $drain_l [expr {$sheet_top - 0.8}]
+}
+lappend to_mid $xt($last) $return_cell Rblock $return_l [expr {$b_top - 0.8}] \
+               $xs_ret $return_cell Rreturn $return_l [expr {$ret_top - 0.8}]
+foreach {x cell name l y} $to_mid {
     set hy [lindex $half($cell) 1]
     set yc [expr {$r_bottom + $hy}]
     place $cell $name $x $yc
@@ -480,7 +490,7 @@ proc m2_to_track {x y ty} {
     via via2 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
 }
 
-set cursor [expr {$xt(3) + 12}]
+set cursor [expr {$xt($last) + 12}]
 set x_start $cursor
 set vddh_bar {}
 set vss_bar {}
