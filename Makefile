@@ -93,7 +93,7 @@ build/extracted/c/rx_core.spice: build/layout/rx_core.gds build/netlist/rx_core.
 	$(SIGNOFF) extract $(CORE_C) rx_core --to build/extracted/c
 
 build/extracted/rc/rx_core.spice: build/layout/rx_core.gds build/netlist/rx_core.spice signoff/rx_core.toml
-	$(SIGNOFF) extract signoff/rx_core.toml rx_core --to build/extracted/rc
+	$(SIGNOFF) extract signoff/rx_core.toml rx_core --to build/extracted/rc --out build/signoff/rx_core_rc
 
 build/extracted/%/rx_core.own.spice: build/extracted/%/rx_core.spice scripts/rx_core_extraction.py
 	python3 scripts/rx_core_extraction.py $< -o $@

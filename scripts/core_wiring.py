@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The RX core's wiring resistance per RF branch: the core_path bench on the core extracted with
 wire resistance, less the same bench on the capacitance-only extraction, at each corner that both
-ran.
+ran. The difference is all that Magic's resistance extraction adds: metal and vias, and also the
+local interconnect and contacts of every finger, which the budgets for metal do not name, so a
+branch through devices reads above its metal alone.
 
 usage: core_wiring.py RC_RUN C_RUN   (signoff sim --out folders of the two runs)
 """
