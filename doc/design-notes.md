@@ -73,7 +73,7 @@ Any physical series resistance gives the same small-signal figures within 0.001 
 
 ## The RX core, drawn and extracted
 
-`layout/rx_core.tcl` draws the RX core (cell `rx_core`, `xschem/rx_core.sch`: the RX series stack, the RX shunt, the RX port's blocking capacitor with its R_SD, and the RX gate shifter) with Magic's own SKY130 generators: 690 x 216 um. `signoff/rx_core.toml` runs Magic's and KLayout's DRC, netgen's LVS and the extraction on it, with one row of its own (the stack's on-resistance at 915 MHz, the architecture's 14 ohm budget): 7.72 ohm at tt and 13.58 ohm at ss_hot (`signoff sim signoff/rx_core.toml core_ron`, 2026-12-23 12:1x UTC). Every binding row of both switch configurations simulates the extracted core; its tubs and bodies are ports, and their junctions sit in `ip/rx_core_tubs.spice` at the drawn areas (stack tubs 48.32 x 59.29 um of deep n-well, 2864.9 um^2 and 215.2 um; p-well 2647.5 um^2 and 207.0 um; shunt tub 46.74 x 39.11 um, 1828.0 um^2 and 171.7 um; p-well 1655.4 um^2 and 163.5 um). The drawn tubs are 30 to 37 % smaller than the schematic's earlier estimates (4585 and 2920 um^2), because the devices are drawn as two halves of close rows. The substrate network's RX resistances now follow the drawn floor plan: the stack's tubs face over 59.29 um 8 um apart (1.0 kohm), the shunt's 39.11 um side lies 200 um from the stack (38 kohm), and the tap strips are 4 um from each deep n-well.
+`layout/rx_core.tcl` draws the RX core (cell `rx_core`, `xschem/rx_core.sch`: the RX series stack, the RX shunt, the RX port's blocking capacitor with its R_SD, and the RX gate shifter) with Magic's own SKY130 generators: 620 x 253 um (156,673 um^2). Since the redraw below it holds two 2.496 mm stack devices with one 8 um Ccomp and a 0.765 mm shunt, every RF node on metal4 and metal5 sheets. `signoff/rx_core.toml` runs Magic's and KLayout's DRC, netgen's LVS and Magic's extraction with wire resistance on it, with one row of its own: the RX path's resistance at 915 MHz from ANT's node to the RX pad, stack, blocking capacitor and wiring, held to the architecture's 14 ohm for the stack plus 0.5 ohm of wiring. It reads 5.59 ohm at tt and 9.47 ohm at ss_hot (`make extract-rc`, 2026-12-24 03:47 UTC). Every binding row of both switch configurations simulates a capacitance-only extraction of the core, made through a copy of that configuration without its parasitics line (`make extract`). The core's tubs and bodies are ports, and their junctions sit in `build/netlist/rx_core_tubs.spice`, which `scripts/rx_core_tubs.py` writes from the GDS: each deep n-well's area and perimeter for ps2dn, and the p-well inside its n-well ring for pw2dn. For the drawn core that is 2864.9 um^2 and 215.2 um of deep n-well and 2647.5 um^2 and 207.0 um of p-well for each stack tub (48.32 x 59.29 um), and 1040.7 um^2, 129.2 um, 911.9 um^2 and 121.0 um for the shunt's (34.10 x 30.52 um). The same script writes the tubs' mean sides for the substrate network. The stack's tubs face over 59.29 um 8 um apart (1.0 kohm), and the shunt's 30.52 um side lies 200 um from the stack (48 kohm).
 
 ### Failures and fixes
 
@@ -86,7 +86,7 @@ Any physical series resistance gives the same small-signal figures within 0.001 
 
 ### Extracted against schematic
 
-Stand-in configuration at tt, 2026-12-23 (12:15 to 12:52 UTC): `signoff sim signoff/standin.toml BENCH --corner tt` on the extraction, and the same with `--schematic`.
+The three-device core as first drawn, before the resize and the redraw below. Stand-in configuration at tt, 2026-12-23 (12:15 to 12:52 UTC): `signoff sim signoff/standin.toml BENCH --corner tt` on the extraction, and the same with `--schematic`.
 
 | figure | schematic | extracted | why they differ |
 |---|---|---|---|
@@ -100,6 +100,155 @@ Stand-in configuration at tt, 2026-12-23 (12:15 to 12:52 UTC): `signoff sim sign
 | mismatch, vdg share 3 sigma of 10 samples | 1.029 | 1.063 | the extracted core's equal inter-device capacitance moves the mean; the spread is 0.0001 to 0.0002 in both |
 
 The dead time fell with the extracted core from 48.0 to 33.1 ns at tt and to 16.6 ns at ss_hot (20.96 ns at ss_cold; limit 10 ns). The tight edges are RX to TX: the last RX device's gate-to-channel falls through 0 V 21 to 25 ns before the TX device's rises at ss_cold, while the TX to RX edges keep about 150 ns. Each RX gate carries about 0.33 pF more in the extraction (to a or its drain 143 fF, to its source 132 fF, to the body 55 fF) behind its 31 kohm gate resistor, about 10 ns more on each turn-off.
+
+## Receive-core sizing for both tops
+
+One receive core serves the SPDT and the SP3T, so we sized it by joining block AC runs at 915 MHz into both tops before redrawing it (`model/sizing.py`, `make sizing`, outside CI). Each block runs alone by AC at the corner: the netlist's TX series and TX shunt arms and dc_block, and each candidate receive core built from the schematic's structure. A candidate carries the drawn core's layout loads scaled per um of device width and the redraw's wiring budgets (0.5 ohm on the RX path, 0.3 ohm in each shunt branch). The SP3T's second core joins ANT's node through a route taken as 0.25 ohm and 50 fF (150 x 30 um of metal4 and metal5), its pad into 50 ohm. The join reproduces the whole switch within 0.016 dB (today's drawn core against `sp_tx` and `sp_rx` at ss_hot, 1.028 against 1.019 dB and 1.851 against 1.835 dB) and within 0.012 dB with the resized schematic core.
+
+Three devices cannot close the SP3T's receive loss: with every lever together (n3_2p98_best) it is still 2.09 dB at ss_hot. Two devices give a lower on-resistance for the same off capacitance, because the third device's inner-node, gate and tub loads go away. The off stack still shares evenly (1.01 with one 8 um Ccomp). The cost is the off-device swing, 1.12 to 1.17 V peak at 18 dBm against the plan's 1.2 V and about 1.6 V at 21 dBm, where the junctions still hold (`stress` on the schematic core, ss_hot: vj_fwd_v -0.574 V at 18 dBm, -0.212 V at 21 dBm). Keeping today's 2.5 mm device keeps the stack tubs as drawn. The narrower RX shunt (0.765 mm, floats 61 kohm so that w R C stays at 120) gives up isolation, 31 dB at ss_hot against the 35 dB stretch, for 0.04 dB of RX loss. The 2.52 mm TX series device wins back the TX loss that the second core costs.
+
+| block | before | chosen |
+|---|---|---|
+| RX series stack | 3 x 2.496 mm, Ccomp 16 and 9 um squares | 2 x 2.496 mm (2 halves x 6 rows x 26 fingers x 8 um), one 8 um Ccomp across the ANT-side device |
+| RX shunt | 1.5 mm, floats 31 kohm | 0.765 mm (2 x 3 x 17 x 7.5 um), floats 61 kohm |
+| TX series | 1.5 mm | 2.52 mm (2 x 6 x 28 x 7.5 um) |
+
+Figures of the chosen core, wiring included (ss_hot / ss_cold; limits 1.15 dB TX and 1.85 dB receive for both tops):
+
+| figure | SPDT | SP3T |
+|---|---|---|
+| TX loss (dB) | 0.814 / 0.746 | 1.098 / 1.025 |
+| RX loss (dB) | 1.420 / 1.284 | 1.750 / 1.607 |
+| AUX loss (dB) | | 1.769 / 1.627 |
+| TX-to-RX and TX-to-AUX isolation (dB) | 30.9 / 32.2 | 31.2 / 32.5 |
+| off stack share, first-limit P1dB | 1.01, 27.9 / 27.2 dBm | |
+
+The candidates, from `make sizing` at commit 27c3a69 (`signoff sim signoff/standin.toml sizing --corner C --schematic`, 2026-12-24 03:18 to 03:19 UTC). Bold marks a miss of 1.15 dB (TX) or 1.85 dB (RX, AUX); isolation in dB; P1dB is the first-limit estimate in dBm.
+
+| candidate | stack | Ccomp (um) | RX shunt | TX series | note |
+|---|---|---|---|---|---|
+| today | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 16 / 9 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | today's sizes |
+| today_bare | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 16 / 9 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | today's sizes, against the drawn core, no wiring |
+| n3_2p02 | 3 x 2.02 mm (2x6x21x8, tub 40 x 59 um) | 14 / 8 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | narrower stack |
+| n3_2p98 | 3 x 2.98 mm (2x6x31x8, tub 56 x 59 um) | 17.5 / 10 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | wider stack |
+| n3_nocomp | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | none | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | no compensation |
+| n3_comp12 | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 12 / 7 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | smaller compensation |
+| n3_h0p77 | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 16 / 9 | 0.77 mm (2x3x17x7.5) | 1.50 mm (2x4x25x7.5) | narrower shunt |
+| n3_tx2p02 | 3 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 16 / 9 | 1.50 mm (2x4x25x7.5) | 2.02 mm (2x5x27x7.5) | wider TX series |
+| n4_3p36 | 4 x 3.36 mm (2x6x35x8, tub 62 x 59 um) | 18 / 12 / 8 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | four devices |
+| n2_1p68 | 2 x 1.68 mm (2x5x21x8, tub 40 x 50 um) | 10 | 1.50 mm (2x4x25x7.5) | 1.50 mm (2x4x25x7.5) | two devices |
+| n3_2p98_best | 3 x 2.98 mm (2x6x31x8, tub 56 x 59 um) | 14 / 8 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5) | three devices, all levers |
+| n2_1p68_c8_h0p77_tx2p02 | 2 x 1.68 mm (2x5x21x8, tub 40 x 50 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.02 mm (2x5x27x7.5) |  |
+| n2_2p00_c8_h0p77_tx2p02 | 2 x 2.00 mm (2x5x25x8, tub 47 x 50 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.02 mm (2x5x27x7.5) |  |
+| n2_2p00_c8_h1p02_tx2p02 | 2 x 2.00 mm (2x5x25x8, tub 47 x 50 um) | 8 | 1.02 mm (2x4x17x7.5) | 2.02 mm (2x5x27x7.5) |  |
+| n2_2p32_c8_h0p77_tx2p02 | 2 x 2.32 mm (2x5x29x8, tub 53 x 50 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.02 mm (2x5x27x7.5) |  |
+| n2_2p32_c8_h0p77_tx2p52 | 2 x 2.32 mm (2x5x29x8, tub 53 x 50 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p32_c8_h1p02_tx2p52 | 2 x 2.32 mm (2x5x29x8, tub 53 x 50 um) | 8 | 1.02 mm (2x4x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p50_c8_h0p77_tx2p02 | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.02 mm (2x5x27x7.5) |  |
+| n2_2p50_c0_h0p77_tx2p52 | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | none | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p50_c8_h0p77_tx2p52 (chosen) | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p50_c10_h0p77_tx2p52 | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 10 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p50_c8_h1p02_tx2p52 | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 8 | 1.02 mm (2x4x17x7.5) | 2.52 mm (2x6x28x7.5) |  |
+| n2_2p50_c8_h0p77_tx2p52_loaded | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5), layout loads | chosen, TX series with layout loads |
+| n2_2p32_c8_h0p77_tx2p52_loaded | 2 x 2.32 mm (2x5x29x8, tub 53 x 50 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.52 mm (2x6x28x7.5), layout loads | TX series with layout loads |
+| n2_2p50_c8_h0p77_tx2p02_loaded | 2 x 2.50 mm (2x6x26x8, tub 48 x 59 um) | 8 | 0.77 mm (2x3x17x7.5) | 2.02 mm (2x5x27x7.5), layout loads | TX series with layout loads |
+
+At ss_hot (losses and isolation in dB; P1dB the first limit, dBm; check: the SPDT join with the schematic's core is 0.012 dB off the whole switch):
+
+| candidate | SPDT TX | SPDT RX | SPDT iso | SP3T TX | SP3T RX | SP3T AUX | TX-RX iso | TX-AUX iso | share | P1dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| today | 1.024 | **1.888** | 38.8 | **1.276** | **2.201** | **2.220** | 39.0 | 39.0 | 1.02 | 24.4 |
+| today_bare | 1.023 | 1.848 | 39.0 | **1.274** | **2.160** | **2.179** | 39.3 | 39.3 | 1.02 | 24.4 |
+| n3_2p02 | 0.990 | **2.110** | 40.8 | **1.188** | **2.366** | **2.385** | 41.0 | 41.0 | 1.00 | 24.5 |
+| n3_2p98 | 1.059 | 1.743 | 37.2 | **1.368** | **2.115** | **2.134** | 37.5 | 37.5 | 1.03 | 24.2 |
+| n3_nocomp | 0.989 | **1.886** | 41.0 | **1.186** | **2.143** | **2.162** | 41.2 | 41.2 | 1.27 | 24.5 |
+| n3_comp12 | 1.010 | **1.887** | 39.6 | **1.241** | **2.179** | **2.198** | 39.8 | 39.8 | 1.08 | 24.4 |
+| n3_h0p77 | 1.027 | 1.763 | 34.4 | **1.282** | **2.065** | **2.084** | 34.6 | 34.6 | 1.02 | 24.4 |
+| n3_tx2p02 | 0.873 | **1.947** | 38.6 | 1.125 | **2.270** | **2.289** | 38.9 | 38.9 | 1.02 | 26.8 |
+| n4_3p36 | 1.061 | **2.056** | 40.1 | **1.371** | **2.449** | **2.468** | 40.4 | 40.4 | 1.15 | 24.2 |
+| n2_1p68 | 0.983 | 1.747 | 38.3 | **1.172** | **1.981** | **2.000** | 38.5 | 38.5 | 1.07 | 24.5 |
+| n3_2p98_best | 0.819 | 1.733 | 33.2 | 1.109 | **2.091** | **2.110** | 33.5 | 33.5 | 1.05 | 28.5 |
+| n2_1p68_c8_h0p77_tx2p02 | 0.829 | 1.685 | 34.2 | 1.012 | **1.909** | **1.928** | 34.4 | 34.4 | 1.01 | 26.9 |
+| n2_2p00_c8_h0p77_tx2p02 | 0.854 | 1.527 | 32.8 | 1.074 | 1.787 | 1.806 | 33.0 | 33.0 | 1.00 | 26.9 |
+| n2_2p00_c8_h1p02_tx2p02 | 0.851 | 1.566 | 34.6 | 1.069 | 1.829 | 1.848 | 34.9 | 34.9 | 1.00 | 26.9 |
+| n2_2p32_c8_h0p77_tx2p02 | 0.880 | 1.413 | 31.6 | 1.139 | 1.711 | 1.731 | 31.8 | 31.8 | 1.01 | 26.8 |
+| n2_2p32_c8_h0p77_tx2p52 | 0.799 | 1.468 | 31.5 | 1.059 | 1.776 | 1.795 | 31.8 | 31.8 | 1.01 | 27.9 |
+| n2_2p32_c8_h1p02_tx2p52 | 0.796 | 1.509 | 33.4 | 1.054 | 1.819 | 1.839 | 33.6 | 33.6 | 1.01 | 27.9 |
+| n2_2p50_c8_h0p77_tx2p02 | 0.895 | 1.365 | 31.0 | **1.177** | 1.685 | 1.705 | 31.3 | 31.3 | 1.01 | 26.7 |
+| n2_2p50_c0_h0p77_tx2p52 | 0.798 | 1.420 | 31.6 | 1.057 | 1.726 | 1.746 | 31.9 | 31.9 | 1.09 | 27.2 |
+| n2_2p50_c8_h0p77_tx2p52 | 0.814 | 1.420 | 30.9 | 1.098 | 1.750 | 1.769 | 31.2 | 31.2 | 1.01 | 27.9 |
+| n2_2p50_c10_h0p77_tx2p52 | 0.822 | 1.421 | 30.6 | 1.118 | 1.762 | 1.781 | 30.9 | 30.9 | 1.03 | 27.8 |
+| n2_2p50_c8_h1p02_tx2p52 | 0.811 | 1.461 | 32.8 | 1.091 | 1.794 | 1.813 | 33.1 | 33.1 | 1.01 | 27.9 |
+| n2_2p50_c8_h0p77_tx2p52_loaded | 0.816 | 1.718 | 30.9 | 1.100 | **2.080** | **2.100** | 31.2 | 31.2 | 1.01 | 27.9 |
+| n2_2p32_c8_h0p77_tx2p52_loaded | 0.800 | 1.766 | 31.5 | 1.061 | **2.105** | **2.125** | 31.8 | 31.8 | 1.01 | 27.9 |
+| n2_2p50_c8_h0p77_tx2p02_loaded | 0.896 | 1.584 | 31.0 | **1.180** | **1.934** | **1.954** | 31.3 | 31.3 | 1.01 | 26.7 |
+
+At ss_cold (losses and isolation in dB; P1dB the first limit, dBm; check: the SPDT join with the schematic's core is 0.011 dB off the whole switch):
+
+| candidate | SPDT TX | SPDT RX | SPDT iso | SP3T TX | SP3T RX | SP3T AUX | TX-RX iso | TX-AUX iso | share | P1dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| today | 0.913 | 1.692 | 40.1 | **1.162** | **2.001** | **2.020** | 40.3 | 40.3 | 1.02 | 23.0 |
+| today_bare | 0.912 | 1.651 | 40.3 | **1.160** | **1.960** | **1.979** | 40.6 | 40.6 | 1.02 | 23.0 |
+| n3_2p02 | 0.880 | **1.873** | 42.1 | 1.076 | **2.126** | **2.145** | 42.3 | 42.3 | 1.00 | 23.1 |
+| n3_2p98 | 0.948 | 1.576 | 38.5 | **1.253** | **1.943** | **1.962** | 38.8 | 38.8 | 1.03 | 22.9 |
+| n3_nocomp | 0.879 | 1.690 | 42.2 | 1.073 | **1.945** | **1.964** | 42.4 | 42.4 | 1.27 | 23.1 |
+| n3_comp12 | 0.900 | 1.691 | 40.8 | 1.128 | **1.980** | **1.999** | 41.0 | 41.0 | 1.08 | 23.1 |
+| n3_h0p77 | 0.916 | 1.570 | 35.6 | **1.168** | **1.867** | **1.886** | 35.8 | 35.8 | 1.02 | 23.0 |
+| n3_tx2p02 | 0.791 | 1.749 | 39.9 | 1.039 | **2.068** | **2.087** | 40.2 | 40.2 | 1.02 | 25.5 |
+| n4_3p36 | 0.950 | **1.860** | 41.3 | **1.257** | **2.249** | **2.268** | 41.6 | 41.6 | 1.15 | 22.9 |
+| n2_1p68 | 0.872 | 1.553 | 39.6 | 1.059 | 1.785 | 1.804 | 39.8 | 39.8 | 1.07 | 23.2 |
+| n3_2p98_best | 0.752 | 1.564 | 34.4 | 1.039 | **1.916** | **1.935** | 34.7 | 34.7 | 1.05 | 27.2 |
+| n2_1p68_c8_h0p77_tx2p02 | 0.747 | 1.492 | 35.4 | 0.927 | 1.711 | 1.731 | 35.6 | 35.6 | 1.01 | 25.6 |
+| n2_2p00_c8_h0p77_tx2p02 | 0.771 | 1.362 | 34.0 | 0.986 | 1.617 | 1.636 | 34.2 | 34.2 | 1.00 | 25.6 |
+| n2_2p00_c8_h1p02_tx2p02 | 0.769 | 1.400 | 35.9 | 0.983 | 1.659 | 1.679 | 36.1 | 36.1 | 1.00 | 25.6 |
+| n2_2p32_c8_h0p77_tx2p02 | 0.796 | 1.270 | 32.8 | 1.050 | 1.562 | 1.581 | 33.1 | 33.1 | 1.01 | 25.5 |
+| n2_2p32_c8_h0p77_tx2p52 | 0.731 | 1.323 | 32.8 | 0.988 | 1.624 | 1.643 | 33.0 | 33.0 | 1.01 | 27.3 |
+| n2_2p32_c8_h1p02_tx2p52 | 0.729 | 1.362 | 34.7 | 0.983 | 1.667 | 1.687 | 34.9 | 34.9 | 1.01 | 27.3 |
+| n2_2p50_c8_h0p77_tx2p02 | 0.810 | 1.231 | 32.2 | 1.087 | 1.545 | 1.564 | 32.5 | 32.5 | 1.01 | 25.4 |
+| n2_2p50_c0_h0p77_tx2p52 | 0.730 | 1.284 | 32.9 | 0.985 | 1.584 | 1.604 | 33.1 | 33.1 | 1.09 | 27.2 |
+| n2_2p50_c8_h0p77_tx2p52 | 0.746 | 1.284 | 32.2 | 1.025 | 1.607 | 1.627 | 32.5 | 32.5 | 1.01 | 27.2 |
+| n2_2p50_c10_h0p77_tx2p52 | 0.754 | 1.284 | 31.9 | 1.045 | 1.618 | 1.638 | 32.2 | 32.2 | 1.03 | 27.2 |
+| n2_2p50_c8_h1p02_tx2p52 | 0.743 | 1.324 | 34.1 | 1.019 | 1.651 | 1.671 | 34.4 | 34.4 | 1.01 | 27.2 |
+| n2_2p50_c8_h0p77_tx2p52_loaded | 0.747 | 1.570 | 32.2 | 1.026 | **1.926** | **1.946** | 32.5 | 32.5 | 1.01 | 27.2 |
+| n2_2p32_c8_h0p77_tx2p52_loaded | 0.732 | 1.609 | 32.8 | 0.989 | **1.942** | **1.962** | 33.0 | 33.0 | 1.01 | 27.3 |
+| n2_2p50_c8_h0p77_tx2p02_loaded | 0.812 | 1.442 | 32.2 | 1.089 | 1.785 | 1.805 | 32.5 | 32.5 | 1.01 | 25.4 |
+
+The `_loaded` rows put the drawn core's layout loads per um on the TX series device as well, which the TX arms do not carry until the TX core is drawn (review G6). With them the SP3T's receive loss is 2.08 to 2.10 dB at ss_hot, and no candidate meets 1.85 dB. In receive the off TX device loads ANT through the on TX shunt (three 0.6 mm devices, about 59 ohm) beside the TX pad. This is open for the TX core: a stronger TX shunt, or a TX layout with less drain-source coupling.
+
+The drawn core confirms the study. Joined with the core as drawn and extracted with wire resistance (`signoff sim signoff/standin.toml sizing --corner C -D core=rc`, 2026-12-24 03:52 to 03:54 UTC; the join is 0.011 dB off the whole switch), the SP3T gives TX loss 1.125 dB, RX loss 1.818 dB and AUX loss 1.837 dB at ss_hot (1.052, 1.674 and 1.694 dB at ss_cold), with 30.6 dB of TX-to-RX and TX-to-AUX isolation. Every SP3T budget holds, by 0.013 dB on AUX at ss_hot. The SPDT gives 0.824 dB and 1.463 dB at ss_hot.
+
+## RF wiring of the RX core
+
+The first drawing ran the RX path and the shunt's return in narrow metal: 3 um metal2 trunks, single via2 and via3 rectangles, a 1.2 um metal4 bar over the blocking capacitor, and a 2 um metal1 VSS rail labelled at one end. The capacitance-only extraction that every row simulates hid it. Extracted with wire resistance it cost 0.6 dB of RX loss and 11 to 14 dB of isolation.
+
+The redraw puts every RF node (a, n1, b, ret, rx) on a metal4 sheet with metal5 over it. Each switch device's drain sheet lies over one half of the device and its source sheet over the other, side by side and never stacked, so n1 is one sheet over the first device's source half, the gap and the second device's drain half. Every row bus is via-arrayed up to its sheet along its whole half. The blocking and return capacitor arrays are fed by metal4 bars along both long sides with metal5 over the whole array, and their bottom plates are joined in metal3 across every gap. The return capacitor is grounded on its own vss strip beside the shunt, labelled there (`joined = ["vss"]` in `signoff/rx_core.toml`).
+
+`make extract-rc` (outside CI) runs the `core_path` bench on both extractions and `scripts/core_wiring.py` prints each branch's difference, then sp_rx and sp_tx with the core extracted with resistance beside the capacitance-only one. The difference is everything Magic's resistance extraction adds, the fingers' local interconnect and contacts included, so the stack and the shunt branch read above their metal alone.
+
+| branch, ss_hot | before (ohm) | after (ohm) | budget for metal (ohm) |
+|---|---|---|---|
+| a to the RX pad, through the stack and the blocking capacitor | 6.70 | 0.48 | 0.5 |
+| a to b, the stack alone | 1.29 | 0.43 | 0.05 a device |
+| b to vss, through the shunt and the return capacitor | 32.91 | 0.77 | 0.3 |
+
+A network solve of the redrawn core's resistors under 0.3 ohm (metal and vias only, the devices set on at 11.3 ohm.mm) gives 0.30 ohm on the series path, about 0.075 ohm of row buses a device and about 0.18 ohm from the shunt device to vss. The rest, about 0.39 ohm over the stack, is Magic's mesh of finger contacts, which any drawing of these device cells carries.
+
+| figure | before, C only | before, with R | after, C only | after, with R |
+|---|---|---|---|---|
+| RX loss at tt (dB) | 1.364 | 1.963 | 1.092 | 1.130 |
+| RX loss at ss_hot (dB) | 1.835 | 2.416 | 1.412 | 1.451 |
+| isolation at tt (dB) | 42.56 | 28.58 | 34.31 | 33.70 |
+| isolation at ss_hot (dB) | 39.22 | 28.50 | 30.70 | 30.34 |
+| TX loss at ss_hot (dB) | 1.019 | 1.030 | 0.822 | 0.818 |
+
+Before: the three-device core of commit c53f0e5, both extractions through today's `scripts/rx_core_extraction.py` (`signoff sim` on the stand-in, 2026-12-24 03:39 to 03:41 UTC; the branch figures `core_path` at 02:54 UTC). After: the redrawn two-device core (`make extract-rc`, 03:45 to 03:48 UTC). The two extractions of the redrawn core now agree within 0.04 dB of loss and 0.61 dB of isolation at tt and ss_hot.
+
+### Failures and fixes
+
+- **Wide metal added capacitance.** The first wide drawing, still with three devices, gave 0.45 to 0.46 pF across each stack device against 0.40 pF, b 0.06 pF more to ground and 282 fF across the shunt against 241 fF: RX loss 1.423 against 1.364 dB at tt. The sheets over the device halves are the cause; metal5 is kept off the neighbouring node's sheet, and the resize to two devices took the loss well below it.
+- **Magic's metal4-over-metal3 overlap inside each MIM is kept.** It has no physical counterpart (about 4.5 % of each MIM: 79.0 fF on a 30 um unit), but without it the project's own extraction held 4.7 of Magic's 12.6 pF, under the half that signoff asks of it. `scripts/rx_core_extraction.py` finds it between each MIM's plate nets, stops if it is not there and gives the amount in the netlist's header, so the blocking and return capacitors are simulated 4.5 % larger than drawn.
+- **The stack's row buses miss their 0.05 ohm.** About 0.038 ohm a side: the metal2 crossing from one half to the other (0.014 ohm), the via arrays and the spreading in the sheets. Narrower halves with more rows would shorten the crossing; metal3 drain strips across the source half would add about 78 fF of drain-source coupling a device. Not changed, since the series path holds its 0.5 ohm.
+- **The resistance extraction's nets come in pieces.** Magic names them NET__SUFFIX, joined by wire resistors, and splits each well capacitor over them. The extraction script now matches capacitors by net, removes a split well capacitor whole, and counts a piece as connected when wire resistors reach a device from it.
 
 ## The boost leg's runs
 
