@@ -15,7 +15,16 @@ Mikstak: boost leg turned on with mid charged, by a VDDH dip below supply-good's
 
 .control
 set wr_singlescale
-tran 0.1n 14u
+
+* BOUND
+* sized on the stand-in (bounds_boost_brownout_*): 176894 points at ss_cold,
+* 1.70365 us reached in 17689 at ff_cold
+set bound_bench = boost_brownout
+set bound_points = 176894
+set bound_reached = 1.70365e-6
+set bound_tran = ( 0.1n 14u )
+source benches/include/bound.ngs
+
 let t_event_v = 9e-6
 source benches/include/boost_events.ngs
 let ivddh_low = 1

@@ -19,7 +19,16 @@ rrx rx 0 50
 .save v(vddh) v(vddl) v(pgood) v(boost) v(bias_en) v(xdut.mid) v(xdut.en_hb) i(vvddh)
 
 .control
-tran 1n 13u
+
+* BOUND
+* sized on the stand-in (bounds_boost_hold_*, sizing_boost_hold_*): 18417 points
+* at ss_cold and ff_cold, 1.2592 us reached in 1841 at ss_cold
+set bound_bench = boost_hold
+set bound_points = 18417
+set bound_reached = 1.2592e-6
+set bound_tran = ( 1n 13u )
+source benches/include/bound.ngs
+
 let ivddh = 1
 meas tran ivddh avg i(vvddh) from=12u to=13u
 if ivddh eq 1

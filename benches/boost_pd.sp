@@ -12,7 +12,16 @@ Mikstak: boost leg turned on with mid charged, by a 1 us PD pulse in transmit un
 
 .control
 set wr_singlescale
-tran 0.1n 10.8u
+
+* BOUND
+* sized on the stand-in (bounds_boost_pd_*): 115918 points at ss_cold,
+* 1.1157 us reached in 11591 at ff_cold
+set bound_bench = boost_pd
+set bound_points = 115918
+set bound_reached = 1.1157e-6
+set bound_tran = ( 0.1n 10.8u )
+source benches/include/bound.ngs
+
 let t_event_v = 9e-6
 source benches/include/boost_events.ngs
 wrdata boost_pd.txt v(xdut.mid) envelope v(boost) v(bias_en) v(pgood)

@@ -55,7 +55,16 @@ rrx rx 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 41u
+
+* BOUND
+* sized on the stand-in (bounds_deadtime_*): 98315 points at ff_cold,
+* 4.13975 us reached in 9831 at ff_hot
+set bound_bench = deadtime
+set bound_points = 98315
+set bound_reached = 4.13975e-6
+set bound_tran = ( 0.5n 41u )
+source benches/include/bound.ngs
+
 let tx_1 = v(xdut.xtx_series.gate1) - (v(xdut.tx_i) + v(xdut.ant_i))/2
 let rx_1 = v(xdut.xrx_core.xseries_gate1) - (v(xdut.ant_i) + v(xdut.xrx_core.xseries_n1))/2
 let rx_2 = v(xdut.xrx_core.xseries_gate2) - (v(xdut.xrx_core.xseries_n1) + v(xdut.xrx_core.xseries_n2))/2

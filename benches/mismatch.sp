@@ -20,12 +20,16 @@ set wr_vecnames
 op
 source benches/include/state.ngs
 save xdut.ant_i xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_n2 xdut.xrx_core.xseries_gate1 xdut.xrx_core.xseries_gate2 xdut.xrx_core.xseries_gate3
-tran 20p 400n 0 20p
-let stopped = time[length(time) - 1]
-if stopped lt 399.9e-9
-  echo "error: mismatch: transient stopped at $&stopped s"
-  quit 1
-end
+
+* BOUND
+* sized on the stand-in (bounds_mismatch_*, 10 samples a corner): 23094 points at
+* ss_hot (sample 4), 39.73 ns reached in 2309 at ss_hot (sample 5)
+set bound_bench = mismatch
+set bound_points = 23094
+set bound_reached = 3.973e-8
+set bound_tran = ( 20p 400n 0 20p )
+source benches/include/bound.ngs
+
 let dg_1 = v(xdut.ant_i) - v(xdut.xrx_core.xseries_gate1)
 let dg_2 = v(xdut.xrx_core.xseries_n1) - v(xdut.xrx_core.xseries_gate2)
 let dg_3 = v(xdut.xrx_core.xseries_n2) - v(xdut.xrx_core.xseries_gate3)

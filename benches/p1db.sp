@@ -26,7 +26,6 @@ set wr_singlescale
 set wr_vecnames
 op
 source benches/include/state.ngs
-save ant p_avail
 
 * The sweep's bound is 10 steps, 8 to 26 dBm. Near 27 dBm the TX series tub reaches
 * -0.4 V on the negative peaks, and above it the tub-to-substrate junction conducts
@@ -34,12 +33,15 @@ save ant p_avail
 foreach network 0 1
   alterparam subnet=$network
   reset
-  tran 20p 546.4n 0 20p
-  let stopped = time[length(time) - 1]
-  if stopped lt 546.3e-9
-    echo "error: p1db: transient stopped at $&stopped s (network $network)"
-    quit 1
-  end
+  * saved again each run, as the bound's delete all drops every save
+  save ant p_avail
+  * sized on the stand-in (bounds_p1db_*): 34524 points at ss_hot (network 0),
+  * 63.34 ns reached in 3452 at ss_cold (network 1)
+  set bound_bench = p1db
+  set bound_points = 34524
+  set bound_reached = 6.334e-8
+  set bound_tran = ( 20p 546.4n 0 20p )
+  source benches/include/bound.ngs
   wrdata p1db_{$network}.txt p_avail v(ant)
 end
 .endc

@@ -30,7 +30,13 @@ foreach state 1 0
     echo "error: power: operating point is not steady state txen $state"
     quit 1
   end
-  tran 0.1n 0.15u 0 0.1n
+  * sized on the stand-in (bounds_power_*): 1566 points in each state at every corner,
+  * 14.25 ns reached in 156
+  set bound_bench = power
+  set bound_points = 1566
+  set bound_reached = 1.425e-8
+  set bound_tran = ( 0.1n 0.15u 0 0.1n )
+  source benches/include/bound.ngs
   wrdata power_{$state}.txt v(vddh) i(vvddh) v(vddl) i(vvddl)
 end
 .endc

@@ -78,7 +78,15 @@ rrx_low_first rx_low_first 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 14.5u
+
+* BOUND
+* sized on the stand-in (bounds_powerup_*): 172280 points at ss_cold,
+* 1.659375 us reached in 17228 at ff_hot
+set bound_bench = powerup
+set bound_points = 172280
+set bound_reached = 1.659375e-6
+set bound_tran = ( 0.1n 14.5u )
+source benches/include/bound.ngs
 
 foreach order high_first low_first
   * GATE TO CHANNEL

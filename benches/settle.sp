@@ -33,6 +33,10 @@ rref_source ref_ant_drive ref_ant 50
 rref_tx ref_tx 0 50
 rref_rx ref_rx 0 50
 
+* The record starts at 0, as the bound counts points only from tstart: keep
+* only the two outputs.
+.save v(rx) v(ref_rx)
+
 * a 0.5 dB window on burst amplitudes: 0.5 % tolerance serves; steps of
 * 0.1 ns or less, ten a period of the tone, keep the reference within 0.05 dB
 .option reltol=5e-3
@@ -40,7 +44,16 @@ rref_rx ref_rx 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 10.6u 8.95u
+
+* BOUND
+* sized on the stand-in (sizing_settle_*, this deck with counts out of reach): 110954
+* points at ff_hot, 1.0678 us reached in 11095 at ff_cold
+set bound_bench = settle
+set bound_points = 110954
+set bound_reached = 1.0678e-6
+set bound_tran = ( 0.1n 10.6u )
+source benches/include/bound.ngs
+
 let v_rx = v(rx)
 let v_ref = v(ref_rx)
 wrdata settle.txt v_rx v_ref

@@ -20,16 +20,18 @@ set wr_singlescale
 set wr_vecnames
 op
 source benches/include/state.ngs
-save xdut.tx_i xdut.ant_i xdut.rx_i xdut.ret_tx xdut.xrx_core.ret xdut.mid xdut.g_txs xdut.xtx_shunt.n1 xdut.xtx_shunt.n2 xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_n2 xdut.xtx_series.gate1 xdut.xtx_series.body1 xdut.xtx_shunt.body1 xdut.xtx_shunt.body2 xdut.xtx_shunt.body3 xdut.rx_body1 xdut.rx_body2 xdut.rx_body3 xdut.rx_body_shunt
 let amplitude = 5.024
 foreach dbm 18 21
   alter @vsource[sin] = [ 0 $&amplitude 915e6 ]
-  tran 20p 400n 0 20p
-  let stopped = time[length(time) - 1]
-  if stopped lt 399.9e-9
-    echo "error: stress: transient stopped at $&stopped s"
-    quit 1
-  end
+  * saved again each run, as the bound's delete all drops every save
+  save xdut.tx_i xdut.ant_i xdut.rx_i xdut.ret_tx xdut.xrx_core.ret xdut.mid xdut.g_txs xdut.xtx_shunt.n1 xdut.xtx_shunt.n2 xdut.xrx_core.xseries_n1 xdut.xrx_core.xseries_n2 xdut.xtx_series.gate1 xdut.xtx_series.body1 xdut.xtx_shunt.body1 xdut.xtx_shunt.body2 xdut.xtx_shunt.body3 xdut.rx_body1 xdut.rx_body2 xdut.rx_body3 xdut.rx_body_shunt
+  * sized on the stand-in (bounds_stress_*): 23293 points at ss_hot (21 dBm),
+  * 39.94 ns reached in 2329 at ss_hot (21 dBm)
+  set bound_bench = stress
+  set bound_points = 23293
+  set bound_reached = 3.994e-8
+  set bound_tran = ( 20p 400n 0 20p )
+  source benches/include/bound.ngs
   source benches/include/stress_probes.ngs
   let ds_txsh_1 = v(xdut.tx_i) - v(xdut.xtx_shunt.n1)
   let ds_txsh_2 = v(xdut.xtx_shunt.n1) - v(xdut.xtx_shunt.n2)
