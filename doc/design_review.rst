@@ -313,3 +313,127 @@ reading the extracted netlist. The figures are in ``doc/design-notes.md``
      - Low
      - Kept: the extracted shares are 0.979, 1.004 and 1.017 at tt.
      - ``stress``: per-device shares
+
+Review of the built brief
+-------------------------
+
+Held after the large-signal closure, the drawn RX core, the model, the flow
+and the datasheet had landed. The netlists, benches, post scripts, layout
+script, extraction, model, logic and documents were read, and the RX core was
+extracted once with wire resistance and set against its capacitance-only
+extraction in sp_rx and sp_tx. Figures and runs are in ``doc/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The RX path and the shunt's return ran in narrow metal: 3 um metal2
+       trunks, single via2 and via3 rectangles, a 1.2 um metal4 bar over the
+       blocking capacitor, a 2 um metal1 VSS rail labelled at one end. With
+       resistance, RX loss rose about 0.6 dB and isolation fell from 44 to
+       30 dB; none of it showed in the capacitance-only rows.
+     - High
+     - Redrawn on metal4 and metal5 sheets with via arrays; the core's own
+       configuration extracts with resistance and holds the RX path's
+       resistance.
+     - ``make extract-rc``; row rx_path_r in ``signoff/rx_core.toml``
+   * - G2
+     - The model's C_ds is BSIM4's intrinsic cds, near zero off, while the
+       drawn device has about 0.4 pF across it: the model's isolation 3 dB
+       high.
+     - Medium
+     - Taken up with the model's rework (C_ds from the extraction).
+     - model bench, set beside sp_tx at five corners
+   * - G3
+     - The shunt arms' fitted admittance is subtracted from their AC run and
+       added back, so the shunt terms change nothing.
+     - Medium
+     - Taken up with the model's rework.
+     - a test that a shunt term moves the model's isolation
+   * - G4
+     - The model's RX stack shares (1.43 at the ANT end) disagree with
+       stress's (0.98 to 1.02).
+     - Medium
+     - Taken up with the model's rework.
+     - model bench: shares beside stress's at five corners
+   * - G5
+     - The sequencer's power is read low: no junction areas on the cell
+       netlists and no clock tree.
+     - Medium-low
+     - Taken up with the model's rework (report_power beside the bench).
+     - power bench; report_power on the routed design
+   * - G6
+     - The schematic TX side carries no wire loads where the drawn core
+       shows them.
+     - Medium-low
+     - Taken up with the model's rework, until the TX core is drawn.
+     - sp_tx, deadtime
+   * - G7
+     - Bench limits were minutes, so the verdict depended on the machine's
+       load, and the sign-off spent about 20 of its 26 minutes in limits.
+     - Medium
+     - Every transient bench bounds its points by count, with a progress
+       check after about a tenth of them; minutes only back it up.
+     - CI time on a clean clone; the sign-off's 'tool:' reasons
+   * - G8
+     - The documents quote different runs.
+     - Low-medium
+     - The review table quotes one run; the rest with the model's rework.
+     - ``doc/review.md``
+   * - G9
+     - The RX path is poorly matched (return loss about 10 dB).
+     - Low
+     - Reported; the lever in the receive core's sizing.
+     - sp_rx return losses
+
+Review of the third throw's plan
+--------------------------------
+
+Held on the plan's RF-metal rules and its SP3T top beside the built SPDT, by
+joining the block AC matrices of the model bench at each corner into nodal
+networks, which reproduce the benches within 0.015 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A second copy of the RX core at ANT loads its node with about 0.62 pF
+       and 0.13 mS at ss_hot: TX loss 1.258 dB and RX loss 2.133 dB
+       (1.933 dB at ss_cold), against 1.3 and 2.0 dB.
+     - High
+     - The receive core sized anew by a join study for both tops: two
+       2.5 mm stack devices, one 8 um Ccomp, a 0.765 mm shunt and a 2.52 mm
+       TX series device.
+     - ``make sizing``; sp3 at five corners when mikstak3 is built
+   * - S2
+     - The RF-metal budgets were never checked in CI: a via array cut to one
+       via would add 0.67 dB unseen.
+     - High
+     - ``signoff/rx_core.toml`` extracts with resistance and its row is the
+       RX path's resistance with wiring.
+     - row rx_path_r
+   * - S3
+     - The SP3T's benches left out power-up, where the second core adds
+       about 120 pF to what the boost charges.
+     - Medium
+     - sp3_powerup with both supply orders and SEL low and high; a stronger
+       boost in a divider variant if it misses.
+     - sp3_powerup, with the third throw
+   * - S4
+     - The new benches would take CI to about 63 minutes.
+     - Medium
+     - Benches bounded by counts of time points; one deck for the three
+       S-parameter states and one for dead time and AUX settling.
+     - CI time on a clean clone

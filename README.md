@@ -7,7 +7,7 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
 ```
  TX o--||--tx_i--[tx_series_arm: 1 device]--ant_i--||--o ANT
      36 pF   |                                |      36 pF
-     [tx_shunt_arm: 3 devices, graded Ccomp]  [rx_series_arm: 3 devices, graded Ccomp]
+     [tx_shunt_arm: 3 devices, graded Ccomp]  [rx_series_arm: 2 devices, Ccomp]
              |                                |
        ret_tx (72 pF to VSS)                rx_i--||--o RX
                                               |    36 pF
@@ -63,7 +63,9 @@ Other targets, outside CI:
 |---|---|
 | `make rs-check` | sp_tx and sp_rx at tt with the stand-in's junctions at rs = 0 and at the library's value |
 | `make crossings` | block benches and S-parameters at the crossings of the specification's ranges |
-| `make layout`, `make extract`, `make layout-png` | the RX core in Magic; its extraction as the benches simulate it; its picture |
+| `make layout`, `make extract`, `make layout-png` | the RX core in Magic; its capacitance-only extraction as the benches simulate it; its picture |
+| `make extract-rc` | the RX core's wiring: each RF branch's resistance with and without the wire resistance, and sp_rx and sp_tx at tt and ss_hot with both extractions |
+| `make sizing` | the receive core's sizing study: block AC runs joined into the SPDT and the SP3T at ss_hot, ss_cold and tt (`model/sizing.py`) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (also a prerequisite of `make test`) |
 | `make plots` | the stand-in's benches at tt and the datasheet's curves in `doc/` |
 

@@ -26,3 +26,16 @@ Each finding of the reviews, where the project tests it, and its figure. Unless 
 | L4 extracted core against its schematic | `sp_rx`, `sp_tx`, `stress`, `mismatch`, `deadtime`, schematic and extracted at tt (`doc/design-notes.md`) | RX loss 1.125 to 1.364 dB (1.827 at ss_hot, limit 2.0); isolation 48.15 to 42.56 dB; dead time 48.0 to 33.1 ns (16.6 at ss_hot, limit 10) | rows met; the RX loss and dead time margins are smaller |
 | L5 stack matching | layout: three identical units in one orientation, each Ccomp above its own device, tap strips on both sides of every tub; unit 3 has no capacitor above it (the schematic has two) and the blocking capacitor 18 um from its tub, to its right | extracted RX stack shares 0.979, 1.004, 1.017 at tt | met |
 | L6 planted layout fault | `tests/faults/rwell_via_left_out.patch`, a [[fault]] of `signoff/rx_core.toml` | LVS fails with Rwell's lower end cut from VDDH | caught |
+| G1 narrow RF metal hidden by capacitance-only extraction | `make extract-rc` (each branch's resistance, sp_rx and sp_tx with both extractions at tt and ss_hot); row rx_path_r in `signoff/rx_core.toml`, extracted with wire resistance | before the redraw, with resistance: RX loss 1.364 to 1.963 dB at tt, isolation 42.56 to 28.58 dB; after: RX loss 1.092 to 1.130 dB at tt and 1.412 to 1.451 dB at ss_hot, isolation 34.31 to 33.70 dB and 30.70 to 30.34 dB; series path wiring 0.48 ohm (runs of 2026-12-24 03:39 to 03:48 UTC, `doc/design-notes.md`); rx_path_r 9.47 ohm at ss_hot (limit 14.5, `signoff run signoff/rx_core.toml`, 03:45 UTC) | met; the stack's row buses (about 0.075 ohm a device) miss the plan's 0.05 ohm |
+| G2 the model's C_ds is zero | model bench beside sp_tx | model isolation 3 dB above the bench's (before the model's rework) | open: closed with the model's rework |
+| G3 the shunt arms' equations cancel out | a test that a shunt term moves the model's isolation | not written yet | open: closed with the model's rework |
+| G4 the model's compression names the wrong device | model bench: shares beside stress's | not run yet | open: closed with the model's rework |
+| G5 the sequencer's power read low | power bench beside the routed design's report_power | not run yet | open: closed with the model's rework |
+| G6 schematic wire loads missing on the TX side | sp_tx, deadtime on the schematic TX side | not run yet; the sizing study's `_loaded` rows show what they cost the SP3T (`doc/design-notes.md`) | open: closed with the model's rework, then by the drawn TX core |
+| G7 bench limits in minutes | every transient bench bounded by counts (`benches/include/bound.ngs`); the sign-off's 'tool:' reasons | see `doc/design-notes.md`, "Benches bounded by count" | met |
+| G8 the documents quote different runs | this table's G and S rows, the design notes | each figure names its run | in part: the datasheet and the README's table of results follow with the model's rework |
+| G9 the RX path poorly matched | sp_rx return losses | 10.26 dB at ANT and 10.20 dB at RX at tt, 10.32 and 10.24 dB at ss_hot, with the redrawn core (`make extract-rc`, 03:45 UTC) | reported; the receive core's sizing used it |
+| S1 a second copy of the RX core misses rx_il | `make sizing` (join of block AC runs into the SPDT and the SP3T) | SP3T with the drawn core extracted with resistance: TX 1.125 dB, RX 1.818 dB, AUX 1.837 dB at ss_hot (budgets 1.15 and 1.85 dB; 03:52 to 03:54 UTC) | met in the join; the sp3 rows run when the third throw is built |
+| S2 the RF-metal budgets never checked in CI | row rx_path_r in `signoff/rx_core.toml` with `parasitics = "rc"` | 5.59 ohm at tt, 9.47 ohm at ss_hot (limit 14.5) | met |
+| S3 the SP3T's benches left out power-up | sp3_powerup | not built | open: closed with the third throw |
+| S4 the new benches take CI to about 63 minutes | CI on a clean clone | see the closing run in `doc/design-notes.md` | open until the third throw's benches are built; the SPDT's run is measured |
