@@ -198,11 +198,11 @@ plots: netlist standin extract seq venv
 	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
 
 # THE DATASHEET'S TABLES, FROM THE LAST make test (build/signoff/mikstak and standin)
-# DATASHEET_RUN names that run in the datasheet; p1db's sweep ends at 26 dBm (benches/p1db.sp),
+# DATASHEET_RUN names that run in the datasheet; p1db's sweep ends at 25 dBm (benches/p1db.sp),
 # where a figure is a bound
 .PHONY: datasheet
 datasheet: | venv
 	@test -n "$(DATASHEET_RUN)" || { echo 'datasheet: name the run, DATASHEET_RUN="..."' >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_table.py --limits signoff/mikstak.limits.toml \
 	  --signoff build/signoff/mikstak --standin build/signoff/standin \
-	  --signoff-run "$(DATASHEET_RUN)" --standin-run "$(DATASHEET_RUN)" --bound p1db=26 doc/datasheet.md
+	  --signoff-run "$(DATASHEET_RUN)" --standin-run "$(DATASHEET_RUN)" --bound p1db=25 doc/datasheet.md

@@ -27,20 +27,20 @@ set wr_vecnames
 op
 source benches/include/state.ngs
 
-* The sweep's bound is 10 steps, 8 to 26 dBm. Near 27 dBm the TX series tub reaches
-* -0.4 V on the negative peaks, and above it the tub-to-substrate junction conducts
-* and the transient stops with too small a timestep.
+* The sweep's bound is 9 steps, 8 to 25 dBm. At 26 dBm the 2.52 mm TX series device's
+* tub reaches below ground on the negative peaks at ss_cold, its junction to the
+* substrate conducts, and the transient stops with too small a timestep.
 foreach network 0 1
   alterparam subnet=$network
   reset
   * saved again each run, as the bound's delete all drops every save
   save ant p_avail
-  * sized on the stand-in (bounds_p1db_*): 34524 points at ss_hot (network 0),
-  * 63.34 ns reached in 3452 at ss_cold (network 1)
+  * sized on the stand-in (bounds_p1db_*): 34524 points at ss_hot (network 0) for the
+  * earlier 10 steps, 63.34 ns reached in 3452 at ss_cold (network 1)
   set bound_bench = p1db
   set bound_points = 34524
   set bound_reached = 6.334e-8
-  set bound_tran = ( 20p 546.4n 0 20p )
+  set bound_tran = ( 20p 491.7n 0 20p )
   source benches/include/bound.ngs
   wrdata p1db_{$network}.txt p_avail v(ant)
 end
