@@ -250,6 +250,45 @@ Before: the three-device core of commit c53f0e5, both extractions through today'
 - **The stack's row buses miss their 0.05 ohm.** About 0.038 ohm a side: the metal2 crossing from one half to the other (0.014 ohm), the via arrays and the spreading in the sheets. Narrower halves with more rows would shorten the crossing; metal3 drain strips across the source half would add about 78 fF of drain-source coupling a device. Not changed, since the series path holds its 0.5 ohm.
 - **The resistance extraction's nets come in pieces.** Magic names them NET__SUFFIX, joined by wire resistors, and splits each well capacitor over them. The extraction script now matches capacitors by net, removes a split well capacitor whole, and counts a piece as connected when wire resistors reach a device from it.
 
+## Benches bounded by count
+
+Every transient bench bounds its work by counts of accepted time points (`benches/include/bound.ngs`, which each deck sources after setting its counts). After a tenth of the stand-in's most points over the five corners, a run must have reached half the least simulated time that the stand-in reached there, or it stops with `error: BENCH: N time points reached only T s` and exits 1. It may then take twice the stand-in's points in all. A deck with several runs bounds each (p1db's two networks, stress at 18 and 21 dBm, power's two states). The minutes in `signoff/benches.toml` only back the counts up, at three times the stand-in's slowest run. power keeps none, because it finishes under the sign-off's models in about five and a half minutes at tt.
+
+We found how ngspice 45 behaves in batch mode on small decks first. `stop after N` pauses at the Nth stored point, the one at t = 0 included, and the count runs on through `resume`, which continues the paused run with its state kept (the record equals an uninterrupted one point for point). Points before a `tran`'s tstart are neither stored nor counted, so settle now saves its two nodes from t = 0. `delete all` drops every save as well, so a deck that runs `tran` again sets its saves again, and a stop that is never reached would pause the next `tran`.
+
+| bench | most points (corner) | first check | reached there (corner) | cap | minutes (slowest stand-in run) |
+|---|---|---|---|---|---|
+| p1db | 34524 (ss_hot, network 0) | 3452 | 63.34 ns (ss_cold, network 1) | 69048 | 6 (100 s) |
+| harm | 40015 (all) | 4001 | 39.86 ns (ss_cold) | 80030 | 3 (44 s) |
+| stress | 23293 (ss_hot, 21 dBm) | 2329 | 39.94 ns (ss_hot, 21 dBm) | 46586 | 4 (68 s) |
+| deadtime | 98315 (ff_cold) | 9831 | 4.140 us (ff_hot) | 196630 | 5 (100 s) |
+| settle | 110954 (ff_hot) | 11095 | 1.068 us (ff_cold) | 221908 | 11 (202 s) |
+| powerup | 172280 (ss_cold) | 17228 | 1.659 us (ff_hot) | 344560 | 26 (515 s) |
+| power | 1566 (all, both states) | 156 | 14.25 ns | 3132 | none |
+| mismatch | 23094 (ss_hot, a sample) | 2309 | 39.73 ns (ss_hot) | 46188 | 6 (101 s a sample) |
+| boost_pd | 115918 (ss_cold) | 11591 | 1.116 us (ff_cold) | 231836 | 7 (136 s) |
+| boost_brownout | 176894 (ss_cold) | 17689 | 1.704 us (ff_cold) | 353788 | 11 (201 s) |
+| boost_hold | 18417 (ss_cold, ff_cold) | 1841 | 1.259 us (ss_cold) | 36834 | 2 (21 s) |
+
+The counts come from stand-in runs of the three-device core at the five corners (`signoff sim signoff/standin.toml BENCH --corner C`, 2026-12-24 02:49 to 03:59 UTC). Bounded and unbounded, all 55 bench-corner pairs gave the same figures to the last printed digit. The redrawn two-device core stays inside every bound (for example p1db 33200 points at ss_hot, deadtime 98233 at tt, settle 110945 at tt, in the stand-in's run of 04:05 UTC).
+
+Under the kit's tub junctions at tt each bench stops at its first check (`signoff sim signoff/mikstak.toml BENCH --corner tt`, 03:24 to 03:41 UTC):
+
+| bench | stopped at | asked | wall time |
+|---|---|---|---|
+| p1db | 3452 points, 6.89 ns | 31.67 ns | 30 s |
+| harm | 4001 points, 0.79 ns | 19.93 ns | 46 s |
+| stress | 2329 points, 0.22 ns | 19.97 ns | 34 s |
+| deadtime | 9831 points, 0.48 us | 2.07 us | 72 s |
+| settle | 11095 points, 0.38 us | 0.534 us | 217 s |
+| powerup | 17228 points, 0.19 us | 0.830 us | 372 s |
+| mismatch | 2309 points, 0.21 to 0.23 ns a sample | 19.87 ns | 249 s for 10 samples |
+| boost_pd | 11591 points, 0.38 us | 0.558 us | 112 s |
+| boost_brownout | 17689 points, 0.50 us | 0.852 us | 168 s |
+| boost_hold | 1841 points, 0.17 us | 0.630 us | 19 s |
+
+A point there costs 8 to 20 ms, so the four longest benches take 2 to 6 minutes to reach a check placed at a tenth of their points, against the minute we aimed at. A check at about 2000 points for powerup and settle and 5000 for the boost benches would stop them within about 45 s; it needs a first count of its own in `bound.ngs` and new stand-in runs, and is not built.
+
 ## The boost leg's runs
 
 The three benches of review findings V1 and V2 on the stand-in with the extracted RX core (`signoff sim signoff/standin.toml boost_pd boost_brownout boost_hold -j 5`, 2026-12-23, 15:18 to 15:24 UTC; 27 core-minutes). mid_dip_v is mid's dip in the microsecond after the boost turns on, below its level there or below VDDH/2 where VDDH has fallen (negative: mid stays above). Each figure is a stretch row of the project's own in each configuration (boost_pd_mid_dip, boost_pd_junction, boost_brownout_mid_dip, boost_hold_current), and the goals in `signoff/benches.toml` bound them: 0.1 V on each mid_dip_v, 0.3 V on boost_pd's vj_fwd_v and 30 uA on vddh_ua.
