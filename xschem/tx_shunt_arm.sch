@@ -5,28 +5,28 @@ K {}
 V {}
 S {}
 E {}
-T {tx_shunt_arm: TX port shunt, three 600 um devices stacked, each in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
+T {tx_shunt_arm: TX port shunt, three 750 um devices stacked, each in its own deep n-well} -800 -350 0 0 0.4 0.4 {}
 T {ad as pd ps nrd nrs: kit finger formulas, 0.29 um source and drain length} -800 -300 0 0 0.3 0.3 {}
-T {600 um each: on, holds TX while its series arm turns on; stack Coff about 0.15 pF} 40 -85 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 45 when off)} -330 105 0 0 0.25 0.25 {}
+T {750 um each: on, holds TX against the 2.52 mm series gate's edge at power-up; stack Coff about 0.19 pF} 40 -85 0 0 0.25 0.25 {}
+T {31 kohm: floats the gate at RF (w R C 56 when off)} -330 105 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 105 0 0 0.25 0.25 {}
 T {tub area and perimeter of the drawn deep n-well} 420 30 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 -135 0 0 0.25 0.25 {}
-T {600 um each: on, holds TX while its series arm turns on; stack Coff about 0.15 pF} 40 215 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 45 when off)} -330 405 0 0 0.25 0.25 {}
+T {750 um each: on, holds TX against the 2.52 mm series gate's edge at power-up; stack Coff about 0.19 pF} 40 215 0 0 0.25 0.25 {}
+T {31 kohm: floats the gate at RF (w R C 56 when off)} -330 405 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 405 0 0 0.25 0.25 {}
 T {tub area and perimeter of the drawn deep n-well} 420 330 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 165 0 0 0.25 0.25 {}
-T {600 um each: on, holds TX while its series arm turns on; stack Coff about 0.15 pF} 40 515 0 0 0.25 0.25 {}
-T {31 kohm: floats the gate at RF (w R C 45 when off)} -330 705 0 0 0.25 0.25 {}
+T {750 um each: on, holds TX against the 2.52 mm series gate's edge at power-up; stack Coff about 0.19 pF} 40 515 0 0 0.25 0.25 {}
+T {31 kohm: floats the gate at RF (w R C 56 when off)} -330 705 0 0 0.25 0.25 {}
 T {31 kohm: floats the body at RF} 120 705 0 0 0.25 0.25 {}
 T {tub area and perimeter of the drawn deep n-well} 420 630 0 0 0.25 0.25 {}
 T {31 kohm: holds the tub at vddh, floats it at RF} 520 465 0 0 0.25 0.25 {}
 T {21 kohm: sets the node to mid, floats it at RF} -340 240 0 0 0.25 0.25 {}
 T {21 kohm: sets the node to mid, floats it at RF} -340 540 0 0 0.25 0.25 {}
-T {11x11 um: Ccomp graded with the device width} -940 120 0 0 0.25 0.25 {}
+T {12.3x12.3 um: Ccomp graded with the device width} -940 120 0 0 0.25 0.25 {}
 T {met3 plate (c1) toward the outer node} -940 145 0 0 0.25 0.25 {}
-T {6x6 um: second step of the grading} -940 420 0 0 0.25 0.25 {}
+T {6.7x6.7 um: second step of the grading} -940 420 0 0 0.25 0.25 {}
 T {0.55 kohm: ret follows mid in 40 ns, so at power-up the on shunt holds TX near mid} -340 880 0 0 0.25 0.25 {}
 T {72 pF: 2.4 ohm, a thirteenth of the stack's Ron} -740 880 0 0 0.25 0.25 {}
 T {met3 plate (c1) on vss} -740 905 0 0 0.25 0.25 {}
@@ -45,14 +45,14 @@ C {devices/iopin.sym} -940 -130 0 0 {name=p8 lab=sub2}
 C {devices/iopin.sym} -940 -100 0 0 {name=p9 lab=sub3}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=0.5
-W=600
-nf=76
-ad=87.0
-as=89.29
-pd=622.04
-ps=638.41
-nrd=0.000483
-nrs=0.000483
+W=750
+nf=96
+ad=108.75
+as=111.02
+pd=777.84
+ps=794.05
+nrd=0.000387
+nrs=0.000387
 sa=0
 sb=0
 sd=0
@@ -89,13 +89,13 @@ C {devices/lab_pin.sym} 260 40 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 240 0 400 0 {}
 C {sky130_fd_pr/diode.sym} 400 -30 0 0 {name=Dbody1
 model=model__parasitic__diode_pw2dn
-area=1130
-perim=134
+area=1413
+perim=150
 spiceprefix=X}
 C {sky130_fd_pr/diode.sym} 640 -30 0 0 {name=Dsubstrate1
 model=model__parasitic__diode_ps2dn
-area=1414
-perim=150
+area=1768
+perim=168
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l8 sig_type=std_logic lab=sub1}
 N 400 -60 520 -60 {}
@@ -113,14 +113,14 @@ C {devices/lab_pin.sym} 400 -170 0 0 {name=l10 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M2
 L=0.5
-W=600
-nf=76
-ad=87.0
-as=89.29
-pd=622.04
-ps=638.41
-nrd=0.000483
-nrs=0.000483
+W=750
+nf=96
+ad=108.75
+as=111.02
+pd=777.84
+ps=794.05
+nrd=0.000387
+nrs=0.000387
 sa=0
 sb=0
 sd=0
@@ -156,13 +156,13 @@ C {devices/lab_pin.sym} 260 340 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 240 300 400 300 {}
 C {sky130_fd_pr/diode.sym} 400 270 0 0 {name=Dbody2
 model=model__parasitic__diode_pw2dn
-area=1130
-perim=134
+area=1413
+perim=150
 spiceprefix=X}
 C {sky130_fd_pr/diode.sym} 640 270 0 0 {name=Dsubstrate2
 model=model__parasitic__diode_ps2dn
-area=1414
-perim=150
+area=1768
+perim=168
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 300 0 0 {name=l18 sig_type=std_logic lab=sub2}
 N 400 240 520 240 {}
@@ -182,14 +182,14 @@ N 20 150 20 240 {}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l22 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M3
 L=0.5
-W=600
-nf=76
-ad=87.0
-as=89.29
-pd=622.04
-ps=638.41
-nrd=0.000483
-nrs=0.000483
+W=750
+nf=96
+ad=108.75
+as=111.02
+pd=777.84
+ps=794.05
+nrd=0.000387
+nrs=0.000387
 sa=0
 sb=0
 sd=0
@@ -225,13 +225,13 @@ C {devices/lab_pin.sym} 260 640 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 240 600 400 600 {}
 C {sky130_fd_pr/diode.sym} 400 570 0 0 {name=Dbody3
 model=model__parasitic__diode_pw2dn
-area=1130
-perim=134
+area=1413
+perim=150
 spiceprefix=X}
 C {sky130_fd_pr/diode.sym} 640 570 0 0 {name=Dsubstrate3
 model=model__parasitic__diode_ps2dn
-area=1414
-perim=150
+area=1768
+perim=168
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 600 0 0 {name=l29 sig_type=std_logic lab=sub3}
 N 400 540 520 540 {}
@@ -276,8 +276,8 @@ C {devices/lab_pin.sym} -360 530 0 0 {name=l39 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -340 480 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 45 2 0 {name=Ccomp1
 model=cap_mim_m3_1
-W=11
-L=11
+W=12.3
+L=12.3
 MF=1
 spiceprefix=X}
 N -760 75 -760 95 {}
@@ -286,8 +286,8 @@ N -760 15 -760 -5 {}
 C {devices/lab_pin.sym} -760 -5 0 0 {name=l42 sig_type=std_logic lab=top}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 345 2 0 {name=Ccomp2
 model=cap_mim_m3_1
-W=6
-L=6
+W=6.7
+L=6.7
 MF=1
 spiceprefix=X}
 N -760 375 -760 395 {}

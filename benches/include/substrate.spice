@@ -10,14 +10,14 @@
 * faces the shunt's side 200 um away; the shunt's tub is now 34.1 x 30.5 um); the TX arms are not drawn yet.
 
 * WITHIN THE STACKS
-* 8 um over 37.6 um: 1.6 kohm
+* 8 um over 42.0 um: 1.4 kohm
 rpath_tx_shunt12 sub_tx_shunt1 sub_tx_shunt2 {subscale*rsq*8/side_tx_shunt}
 rpath_tx_shunt23 sub_tx_shunt2 sub_tx_shunt3 {subscale*rsq*8/side_tx_shunt}
 * 8 um over 59.29 um: 1.0 kohm
 rpath_rx_series12 sub_rx_series1 sub_rx_series2 {subscale*rsq*8/59.29}
 
 * BETWEEN ARMS
-* 200 um over 37.6 um: 39 kohm
+* 200 um over 42.0 um: 35 kohm
 rpath_tx_shunt_series sub_tx_shunt1 sub_tx_series {subscale*rsq*200/side_tx_shunt}
 * 200 um over 70 um: 21 kohm (the seed's 27 kohm for a like pair of 54 um)
 rpath_tx_rx_series sub_tx_series sub_rx_series1 {subscale*rsq*200/side_tx_series}

@@ -24,7 +24,7 @@ xdut tx rx ant tx_on rx_on bias_en boost pgood present vddh vddl 0
 * TX tubs, not drawn: sides the square roots of their junction areas, rings 3 um out.
 * RX tubs, drawn (layout/rx_core.tcl): the mean of each deep n-well's sides, read from the GDS
 * (side_rx_series, side_rx_shunt), and their tap strips 4 um out, in the middle of the gap
-.param side_tx_series=70.0 side_tx_shunt=37.6 dring_rx=4
+.param side_tx_series=70.0 side_tx_shunt=42.0 dring_rx=4
 .include ../../build/netlist/rx_core_sides.spice
 .param ring_tx_series={subscale*(spread + rsq*dring/(4*side_tx_series))}
 .param ring_tx_shunt={subscale*(spread + rsq*dring/(4*side_tx_shunt))}
