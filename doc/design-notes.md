@@ -215,7 +215,12 @@ At ss_cold (losses and isolation in dB; P1dB the first limit, dBm; check: the SP
 
 The `_loaded` rows put the drawn core's layout loads per um on the TX series device as well, which the TX arms do not carry until the TX core is drawn (review G6). With them the SP3T's receive loss is 2.08 to 2.10 dB at ss_hot, and no candidate meets 1.85 dB. In receive the off TX device loads ANT through the on TX shunt (three 0.6 mm devices, about 59 ohm) beside the TX pad. This is open for the TX core: a stronger TX shunt, or a TX layout with less drain-source coupling.
 
-The drawn core confirms the study. Joined with the core as drawn and extracted with wire resistance (`signoff sim signoff/standin.toml sizing --corner C -D core=rc`, 2026-12-24 03:52 to 03:54 UTC; the join is 0.011 dB off the whole switch), the SP3T gives TX loss 1.125 dB, RX loss 1.818 dB and AUX loss 1.837 dB at ss_hot (1.052, 1.674 and 1.694 dB at ss_cold), with 30.6 dB of TX-to-RX and TX-to-AUX isolation. Every SP3T budget holds, by 0.013 dB on AUX at ss_hot. The SPDT gives 0.824 dB and 1.463 dB at ss_hot.
+The drawn core confirms the study. Joined with the core as drawn and extracted with wire resistance, and with the TX shunt at 750 um (below), the SP3T gives TX loss 1.139 dB, RX loss 1.815 dB and AUX loss 1.834 dB at ss_hot (1.066, 1.671 and 1.691 dB at ss_cold), with 30.6 dB of TX-to-RX and TX-to-AUX isolation (`signoff sim signoff/standin.toml sizing --corner C -D core=rc` at commit ac30ad4, 2026-12-24 04:51 to 04:53 UTC; the join is 0.011 dB off the whole switch). Every SP3T budget holds, by 0.011 dB on TX and 0.016 dB on AUX at ss_hot. The SPDT gives 0.835 dB and 1.459 dB there.
+
+### Failures and fixes
+
+- **The power-up junction went over its limit with the wider TX series device.** With the 2.52 mm device the TX series body's junction to tx_i reached 0.333 V at ss_cold in the VDDH-first order (`powerup`, stand-in, 2026-12-24 04:05 UTC run), against 0.266 V before and 0.3 V allowed. The peak falls about 36 ns before the series gate reaches its channel: the rising gate lifts the floated body while tx_i still swings, held only by the on TX shunt (three 600 um devices, about 45 ohm at ss_cold against the 50 ohm source). Wider shunt devices hold tx_i lower: 750 um gave 0.171 V, 900 um 0.162 V and 1200 um 0.162 V (then set by the other order), each at ss_cold (04:30 to 04:51 UTC). The TX shunt is now three 750 um devices with Ccomp 12.3 and 6.7 um, which costs about 0.013 dB of TX loss at ss_hot; 900 um cost 0.022 dB and put the SP3T's TX loss at 1.153 dB, over its 1.15 dB budget.
+- **The P1dB sweep's top came down to 25 dBm.** With the 2.52 mm TX series device, at 26 dBm and ss_cold its tub reaches below ground on the negative peaks, its junction to the substrate conducts and ngspice stops with too small a timestep (node sub_tx_series, 492.6 ns). The sweep now ends at 25 dBm, where every corner has dropped less than 1 dB (0.11 dB at ss_cold), so P1dB is a bound of 25 dBm.
 
 ## RF wiring of the RX core
 
