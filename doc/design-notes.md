@@ -112,6 +112,7 @@ Three devices cannot close the SP3T's receive loss: with every lever together (n
 | RX series stack | 3 x 2.496 mm, Ccomp 16 and 9 um squares | 2 x 2.496 mm (2 halves x 6 rows x 26 fingers x 8 um), one 8 um Ccomp across the ANT-side device |
 | RX shunt | 1.5 mm, floats 31 kohm | 0.765 mm (2 x 3 x 17 x 7.5 um), floats 61 kohm |
 | TX series | 1.5 mm | 2.52 mm (2 x 6 x 28 x 7.5 um) |
+| TX shunt | 3 x 600 um | 3 x 750 um, Ccomp 12.3 and 6.7 um (set after the study, for the power-up junction below) |
 
 Figures of the chosen core, wiring included (ss_hot / ss_cold; limits 1.15 dB TX and 1.85 dB receive for both tops):
 
