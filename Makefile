@@ -123,22 +123,25 @@ bench: netlist standin extract seq venv $(SEQ_FLOW)
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
-# list (SIGNOFF FAIL) stops the run as the sign-off's does.
+# list (SIGNOFF FAIL) fails make test as the sign-off's does. The four run side by side, the
+# two switch runs on four cores each, since each run's longest bench (powerup, 6 to 9 minutes
+# a corner) would otherwise leave most cores idle at its end; the flow comes first, as the
+# seq_flow bench reads it.
+.PHONY: test-python test-rx-core test-standin test-signoff
 test: netlist standin extract seq venv
-	$(MAKE) --no-print-directory -j3 -Otarget test-first
-	$(SIGNOFF) run signoff/standin.toml
-	$(SIGNOFF) run signoff/mikstak.toml
-
-# the tests, the RX core's own run and the sequencer's flow side by side: none reads what
-# another writes, and together they keep three of the eight cores busy for about 3 minutes
-.PHONY: test-first test-python test-rx-core
-test-first: test-python test-rx-core $(SEQ_FLOW)
+	$(MAKE) --no-print-directory -j4 -Otarget test-python test-rx-core test-standin test-signoff
 
 test-python: | venv
 	$(PYTHON) -m pytest -q tests
 
 test-rx-core: netlist extract
-	$(SIGNOFF) run signoff/rx_core.toml
+	$(SIGNOFF) run signoff/rx_core.toml -j 2
+
+test-standin: $(SEQ_FLOW)
+	$(SIGNOFF) run signoff/standin.toml -j 4
+
+test-signoff: $(SEQ_FLOW)
+	$(SIGNOFF) run signoff/mikstak.toml -j 4
 
 clean:
 	rm -rf build
