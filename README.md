@@ -34,13 +34,29 @@ Mikstak is a 915 MHz single-pole double-throw transmit/receive switch for the ra
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row of the specification with its least, typical and greatest figure over the five corners in both configurations, the model beside the benches at each corner, the sequencer's routed timing and the main curves. Its tables come from CI's `make test` on a clean clone of commit 1296bb6, 2026-12-23 21:01 to 21:47 UTC, on this 8-core machine:
+The receive core was resized for both this SPDT and the SP3T to come (two 2.5 mm stack devices, a 0.765 mm shunt, with a 2.52 mm TX series device and 750 um TX shunt devices) and redrawn in wide RF metal (`doc/design-notes.md`). Figures below are from `signoff run` of both configurations at commit ac30ad4, 2026-12-24 04:51 to 05:16 UTC, and `signoff run signoff/rx_core.toml` at 03:45 UTC; worst corner in brackets.
 
-- `signoff run signoff/rx_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, rx_stack_ron 7.72 ohm at tt and 13.58 ohm at ss_hot against 14, and its planted layout fault).
-- `signoff run signoff/standin.toml` (16 minutes): all 20 rows met at every corner they name, and the four boost goals; SIGNOFF PASS, which for the stand-in is not a sign-off.
-- `signoff run signoff/mikstak.toml` (26 minutes): SIGNOFF OPEN. tx_il, rx_il, tx_rx_iso, power_tx, power_rx and model_rx_il are met, with figures 0.0005 to 0.02 dB (0.26 uW) off the stand-in's, and stay pending with a 'tool:' reason for that; the sequencer's four rows are met; the large-signal and switching benches cannot finish under the kit's tub junctions, and their rows are pending with the stand-in's figures. The three planted faults (the dead time skipped in the sequencer, the TX series width's dropped zero, the blocking capacitor's array count) are each caught.
+| row | limit | stand-in | sign-off |
+|---|---|---|---|
+| tx_il | <= 1.3 dB | 0.833 dB (ss_hot) | 0.773 dB, pending 'tool:' (0.06 dB off the stand-in) |
+| rx_il | <= 2.0 dB | 1.408 dB (ss_hot) | 1.407 dB, met |
+| tx_rx_iso | >= 25 dB (stretch 35) | 30.71 dB (ss_hot) | 30.65 dB, pending 'tool:' (0.06 dB off) |
+| ip1db, ip1db_tt | >= 18 dBm | at least 25 dBm, the sweep's top | cannot finish, pending 'tool:' |
+| h2, h3 | <= -40 dBc | -50.98, -67.79 dBc (ss_cold) | cannot finish, pending 'tool:' |
+| rx_settle | <= 1000 ns | 714.7 ns (ss_hot) | cannot finish, pending 'tool:' |
+| power_tx, power_rx | <= 130 uW | 53.49 uW (tt) | 53.48 uW, met |
+| dead_time | >= 10 ns | 61.1 ns (ss_hot) | cannot finish, pending 'tool:' |
+| stack_share | <= 1.4 | 1.106 (ff_cold) | cannot finish, pending 'tool:' |
+| junction_fwd | <= 0.3 V | -0.612 V (ss_hot) | cannot finish, pending 'tool:' |
+| startup_overlap | <= 0 ns | 0 ns | cannot finish, pending 'tool:' |
+| startup_junction | <= 0.3 V | 0.169 V (ss_hot) | cannot finish, pending 'tool:' |
+| model_rx_il | <= 0.25 dB | 0.031 dB (ss_hot) | 0.016 dB, met |
+| seq_failures, setup and hold slack, violations | 0, >= 0, >= 0, 0 | 0, 3.499 ns, 0.224 ns, 0 | the same, met |
+| rx_path_r (the RX core's own configuration) | <= 14.5 ohm | | 9.47 ohm (ss_hot), met; SIGNOFF PASS with DRC, LVS and its layout fault |
 
-Views: every switch row simulates the whole IP with the RX core as its extraction (Magic's netlist, capacitance only, its tubs' junctions in the level above) and every other block from its schematic; rx_stack_ron is the RX core alone, extracted; model_rx_il sets the model against that whole-switch simulation; the sequencer rows are its RTL and gate netlist in Icarus and its routed layout in OpenROAD. P1dB is the sweep's top: at 26 dBm the gain has dropped only 0.05 to 0.19 dB, and above it the TX series tub's junction to the substrate conducts and ngspice's step collapses (`doc/design-notes.md`). The design notes set the extracted RX core against its schematic at tt, and they and the review table (`doc/review.md`) give the runs behind each finding.
+The stand-in meets every binding row at the five corners and ends SIGNOFF OPEN only on the third throw's rows, which are not built; it is not a sign-off. The sign-off ends SIGNOFF OPEN: its large-signal and switching benches stop at their progress checks under the kit's tub junctions, and every failed item is on `signoff/pending` with the stand-in's figure. The three planted circuit and logic faults are caught.
+
+Views: every switch row simulates the whole IP with the RX core as its capacitance-only extraction (its tubs' junctions in the level above) and every other block from its schematic; rx_path_r is the RX core alone, extracted with wire resistance; model_rx_il sets the model against the whole-switch simulation; the sequencer rows are its RTL and gate netlist in Icarus and its routed layout in OpenROAD. P1dB is the sweep's top: at 25 dBm the gain has dropped 0.11 dB at ss_cold, and at 26 dBm the TX series tub's junction to the substrate conducts and ngspice's step collapses. The datasheet, `doc/datasheet.md`, still gives the three-device core's figures of commit 1296bb6 (CI of 2026-12-23 21:01 UTC). The design notes and the review table (`doc/review.md`) give the runs behind each finding.
 
 ## Use
 
