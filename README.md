@@ -71,7 +71,7 @@ make test   # the post-script tests, the RX core's own run (DRC, LVS, extraction
 
 Both build their own Python environment in `build/venv` from `requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib, pytest), with its caches in `build/`, so an empty HOME serves. `.ci/run` calls `make test` and prints `signoff/pending`; `make test` runs the tests and the three configurations side by side and fails when any of them ends in SIGNOFF FAIL, the stand-in's included.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic, netgen and KLayout (the RX core's layout, DRC, LVS and extraction), OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog, Magic, netgen and KLayout (the RX core's layout, DRC, LVS and extraction), a Python with the klayout module named by `$PYTHON_EXE` (the tub junctions read from the RX core's GDS), OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on the pending list, `signoff/pending`, with its reason.
 
 Other targets, outside CI:
 
