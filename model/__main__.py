@@ -2,7 +2,6 @@
 and print the model's figures beside it."""
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -15,13 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def main():
     try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed ({error})",
-              file=sys.stderr)
+        work, header, cells, vdd = blocks.signoff_environment()
+    except blocks.SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         params = switch.fit(work, header, cells, ROOT, vdd, F0)

@@ -18,6 +18,16 @@ class SimulationError(Exception):
     pass
 
 
+def signoff_environment():
+    """(run folder, header, cell netlist, VDD) of a command bench, from signoff's environment"""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise SimulationError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are "
+                              f"needed ({error})") from None
+
+
 def run_ngspice(deck_path):
     """Run one deck in its folder; a non-zero exit or an ngspice error fails."""
     deck_path = Path(deck_path)

@@ -782,13 +782,9 @@ def main(argv=None):
             return 1
         return 0
     try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"sizing: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed "
-              f"({error})", file=sys.stderr)
+        work, header, cells, vdd = blocks.signoff_environment()
+    except blocks.SimulationError as error:
+        print(f"sizing: {error}", file=sys.stderr)
         return 2
     names = os.environ.get("SIZING_CANDIDATES", "").split()
     try:
