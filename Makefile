@@ -164,10 +164,10 @@ crossings: netlist standin extract venv
 
 # RECEIVE-CORE SIZING FOR THE SPDT AND THE SP3T, OUTSIDE CI (model/sizing.py)
 # One stand-in run a corner, then the candidates' table in build/sizing.md. The join is checked
-# against the whole switch with the schematic core: the drawn core keeps the old sizes until
-# it is redrawn, and then SIZING_VIEW= checks it against the extraction instead.
+# against the whole switch with the drawn core's extraction; SIZING_VIEW=--schematic checks it
+# against the schematic core instead.
 SIZING_CORNERS := ss_hot ss_cold tt
-SIZING_VIEW ?= --schematic
+SIZING_VIEW ?=
 .PHONY: sizing
 sizing: netlist standin venv
 	@set -e; for c in $(SIZING_CORNERS); do \
