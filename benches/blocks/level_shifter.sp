@@ -42,7 +42,14 @@ cdrop_qb drop_qb 0 0.5p
 set num_threads=1
 save in q qb vddh vddl ramp_q ramp_qb ramp_vddh float_q float_qb float_vddh late_q late_qb drop_q drop_qb
 + i(vvddh) i(vvddl) i(vlate_vddh) i(vlate_vddl)
-tran 0.1n 20u 0 10n
+* BOUND
+* sized on the crossings' five corners (benches/blocks/crossings.toml, 2026-12-24):
+* 2092 points at tt, 1.513 us reached in 209 at ff_hot
+set bound_bench = level_shifter
+set bound_points = 2092
+set bound_reached = 1.5127e-6
+set bound_tran = ( 0.1n 20u 0 10n )
+source benches/include/bound.ngs
 let vh = v(vddh)[0]
 let vl = v(vddl)[0]
 let half_h = vh / 2

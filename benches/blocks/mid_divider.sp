@@ -46,7 +46,14 @@ let cmid_pf = 1e12 * abs(imag(i(vcap))) / (2 * pi * 1e6)
 set cmid_text = "$&cmid_pf"
 
 save vddh mid off_mid wake_mid slow_mid i(vsteady) i(voff)
-tran 10n 150u 0 100n
+* BOUND
+* sized on the crossings' five corners (benches/blocks/crossings.toml, 2026-12-24):
+* 1556 points at tt, 9.923 us reached in 155 at tt
+set bound_bench = mid_divider
+set bound_points = 1556
+set bound_reached = 9.923e-6
+set bound_tran = ( 10n 150u 0 100n )
+source benches/include/bound.ngs
 let cmid_pf = $cmid_text
 let vh = v(vddh)[0]
 let target = vh / 2

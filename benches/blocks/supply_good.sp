@@ -72,7 +72,14 @@ set vddl_up_text = "$&vddl_trip_up"
 save slow_a_vddh slow_a_vddl slow_a_pgood slow_b_vddh slow_b_vddl slow_b_pgood
 + fast_a_vddh fast_a_vddl fast_a_pgood fast_b_vddh fast_b_vddl fast_b_pgood
 + brown_vddh brown_pgood i(vbrown_vddh) i(vbrown_vddl)
-tran 1n 50u 0 20n
+* BOUND
+* sized on the crossings' five corners (benches/blocks/crossings.toml, 2026-12-24):
+* 2607 points at ff_hot, 3.761 us reached in 260 at ff_hot
+set bound_bench = supply_good
+set bound_points = 2607
+set bound_reached = 3.7609e-6
+set bound_tran = ( 1n 50u 0 20n )
+source benches/include/bound.ngs
 let vh = $vh_text
 let vl = $vl_text
 let vddh_trip_up = $vddh_up_text

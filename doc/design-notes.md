@@ -293,6 +293,8 @@ Under the kit's tub junctions at tt each bench stops at its first check (`signof
 | boost_brownout | 17689 points, 0.50 us | 0.852 us | 168 s |
 | boost_hold | 1841 points, 0.17 us | 0.630 us | 19 s |
 
+The block benches of the crossings (`benches/blocks/crossings.toml`, outside CI) are bounded the same way, sized on its five corners (2026-12-24 05:21 to 05:30 UTC): level_shifter 2092 points, 1.513 us reached at the first check; level_shifter_bias 2098 and 1.502 us; mid_divider 1556 and 9.92 us; supply_good 2607 and 3.76 us. Bounded and unbounded they print the same figures at all five corners (05:30 to 05:34 UTC). `benches/blocks/seq_spice.sp` and `seq_cosim.sp`, which no configuration runs, are not bounded.
+
 A point there costs 8 to 20 ms, so the four longest benches take 2 to 6 minutes to reach a check placed at a tenth of their points, against the minute we aimed at. A check at about 2000 points for powerup and settle and 5000 for the boost benches would stop them within about 45 s; it needs a first count of its own in `bound.ngs` and new stand-in runs, and is not built.
 
 ## The boost leg's runs
