@@ -123,10 +123,10 @@ bench: netlist standin extract seq venv $(SEQ_FLOW)
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
-# list (SIGNOFF FAIL) fails make test as the sign-off's does. The four run side by side, the
-# two switch runs on four cores each, since each run's longest bench (powerup, 6 to 9 minutes
-# a corner) would otherwise leave most cores idle at its end; the flow comes first, as the
-# seq_flow bench reads it.
+# list (SIGNOFF FAIL) fails make test as the sign-off's does. The four run side by side, and
+# each switch run may use every core: run one after the other, or on four cores each, they
+# left most cores idle behind their longest benches (powerup, 6 to 9 minutes a corner, then the
+# stand-in's boost benches). The flow comes first, as the seq_flow bench reads it.
 .PHONY: test-python test-rx-core test-standin test-signoff
 test: netlist standin extract seq venv
 	$(MAKE) --no-print-directory -j4 -Otarget test-python test-rx-core test-standin test-signoff
@@ -138,10 +138,10 @@ test-rx-core: netlist extract
 	$(SIGNOFF) run signoff/rx_core.toml -j 2
 
 test-standin: $(SEQ_FLOW)
-	$(SIGNOFF) run signoff/standin.toml -j 4
+	$(SIGNOFF) run signoff/standin.toml
 
 test-signoff: $(SEQ_FLOW)
-	$(SIGNOFF) run signoff/mikstak.toml -j 4
+	$(SIGNOFF) run signoff/mikstak.toml
 
 clean:
 	rm -rf build
