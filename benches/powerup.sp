@@ -83,6 +83,10 @@ set wr_vecnames
 * sized on the stand-in (bounds_powerup_*): 172280 points at ss_cold,
 * 1.659375 us reached in 17228 at ff_hot
 set bound_bench = powerup
+* early check from the stand-in's records of the redrawn core (2026-12-24 04:51 UTC run):
+* 0.4805 us reached in 5000 points at all five corners alike
+set bound_early = 5000
+set bound_early_reached = 4.805e-7
 set bound_points = 172280
 set bound_reached = 1.659375e-6
 set bound_tran = ( 0.1n 14.5u )

@@ -49,6 +49,10 @@ set wr_vecnames
 * sized on the stand-in (sizing_settle_*, this deck with counts out of reach): 110954
 * points at ff_hot, 1.0678 us reached in 11095 at ff_cold
 set bound_bench = settle
+* early check from the stand-in's records of the redrawn core (2026-12-24 04:51 UTC run):
+* 0.4796 us reached in 5000 points at ff_cold
+set bound_early = 5000
+set bound_early_reached = 4.796e-7
 set bound_points = 110954
 set bound_reached = 1.0678e-6
 set bound_tran = ( 0.1n 10.6u )
