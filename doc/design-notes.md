@@ -295,7 +295,7 @@ Under the kit's tub junctions at tt each bench stops at its first check (`signof
 
 The block benches of the crossings (`benches/blocks/crossings.toml`, outside CI) are bounded the same way, sized on its five corners (2026-12-24 05:21 to 05:30 UTC): level_shifter 2092 points, 1.513 us reached at the first check; level_shifter_bias 2098 and 1.502 us; mid_divider 1556 and 9.92 us; supply_good 2607 and 3.76 us. Bounded and unbounded they print the same figures at all five corners (05:30 to 05:34 UTC). `benches/blocks/seq_spice.sp` and `seq_cosim.sp`, which no configuration runs, are not bounded.
 
-A point there costs 8 to 20 ms, so the four longest benches take 2 to 6 minutes to reach a check placed at a tenth of their points, against the minute we aimed at. A check at about 2000 points for powerup and settle and 5000 for the boost benches would stop them within about 45 s; it needs a first count of its own in `bound.ngs` and new stand-in runs, and is not built.
+A point there costs 8 to 20 ms, so the four longest benches took 2 to 6 minutes to reach a check placed at a tenth of their points, against the minute we aimed at. powerup and settle, which run at five corners, therefore check once more before that, at 5000 points (`bound_early` in `bound.ngs`), against half of the 0.48 us that the stand-in reaches there at every corner (its records of the 04:51 UTC run). Under the kit's junctions they now stop there within about a minute: settle at 0.190 us and powerup at 0.147 us (`signoff sim signoff/mikstak.toml`, tt, 06:25 UTC). A check at 2000 points did not serve, because both configurations reach about 0.18 us there before the kit's junctions slow the step; at 5000 points the boost benches still reach 0.242 us against 0.240 us asked, so they keep the single check (they run at tt alone in the sign-off). With the stand-in the early check leaves rx_settle at tt unchanged (540.009 ns).
 
 ## The boost leg's runs
 
