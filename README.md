@@ -56,7 +56,7 @@ The receive core was resized for both this SPDT and the SP3T to come (two 2.5 mm
 
 The stand-in meets every binding row at the five corners and ends SIGNOFF OPEN only on the third throw's rows, which are not built; it is not a sign-off. The sign-off ends SIGNOFF OPEN: its large-signal and switching benches stop at their progress checks under the kit's tub junctions, and every failed item is on `signoff/pending` with the stand-in's figure. The three planted circuit and logic faults are caught.
 
-Views: every switch row simulates the whole IP with the RX core as its capacitance-only extraction (its tubs' junctions in the level above) and every other block from its schematic; rx_path_r is the RX core alone, extracted with wire resistance; model_rx_il sets the model against the whole-switch simulation; the sequencer rows are its RTL and gate netlist in Icarus and its routed layout in OpenROAD. P1dB is the sweep's top: at 25 dBm the gain has dropped 0.11 dB at ss_cold, and at 26 dBm the TX series tub's junction to the substrate conducts and ngspice's step collapses. The datasheet, `doc/datasheet.md`, still gives the three-device core's figures of commit 1296bb6 (CI of 2026-12-23 21:01 UTC). The design notes and the review table (`doc/review.md`) give the runs behind each finding.
+Views: every switch row simulates the whole IP with the RX core as its capacitance-only extraction (its tubs' junctions in the level above) and every other block from its schematic; rx_path_r is the RX core alone, extracted with wire resistance; model_rx_il sets the model against the whole-switch simulation; the sequencer rows are its RTL and gate netlist in Icarus and its routed layout in OpenROAD. P1dB is the sweep's top: at 25 dBm the gain has dropped 0.11 dB at ss_cold, and at 26 dBm the TX series tub's junction to the substrate conducts and ngspice's step collapses. The datasheet, `doc/datasheet.md`, gives every row's least, typical and greatest figure over the five corners in both configurations from `make test` on a clean clone of commit e131bee (2026-12-24 05:55 to 06:24 UTC), which repeats the figures above, and its curves from the stand-in at tt. The design notes and the review table (`doc/review.md`) give the runs behind each finding.
 
 ## Use
 
