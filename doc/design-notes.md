@@ -293,6 +293,8 @@ Under the kit's tub junctions at tt each bench stops at its first check (`signof
 | boost_brownout | 17689 points, 0.50 us | 0.852 us | 168 s |
 | boost_hold | 1841 points, 0.17 us | 0.630 us | 19 s |
 
+`.ci/run` on a clean clone with an empty HOME took 36 min 32 s when the stand-in's and the sign-off's runs went side by side on four cores each (commit f23adcd, 2026-12-24 05:18 UTC; the stand-in's boost benches ran last on four cores while the other four idled), 29 min 06 s with each run free to use every core (e131bee, 05:55 UTC), and 23 min 43 s with the early check for powerup and settle (146726c, 06:27 to 06:51 UTC, 163 core-minutes), each ending rc 0 with rx_core SIGNOFF PASS, the stand-in SIGNOFF OPEN on the third throw's rows alone and the sign-off SIGNOFF OPEN.
+
 The block benches of the crossings (`benches/blocks/crossings.toml`, outside CI) are bounded the same way, sized on its five corners (2026-12-24 05:21 to 05:30 UTC): level_shifter 2092 points, 1.513 us reached at the first check; level_shifter_bias 2098 and 1.502 us; mid_divider 1556 and 9.92 us; supply_good 2607 and 3.76 us. Bounded and unbounded they print the same figures at all five corners (05:30 to 05:34 UTC). `benches/blocks/seq_spice.sp` and `seq_cosim.sp`, which no configuration runs, are not bounded.
 
 A point there costs 8 to 20 ms, so the four longest benches took 2 to 6 minutes to reach a check placed at a tenth of their points, against the minute we aimed at. powerup and settle, which run at five corners, therefore check once more before that, at 5000 points (`bound_early` in `bound.ngs`), against half of the 0.48 us that the stand-in reaches there at every corner (its records of the 04:51 UTC run). Under the kit's junctions they now stop there within about a minute: settle at 0.190 us and powerup at 0.147 us (`signoff sim signoff/mikstak.toml`, tt, 06:25 UTC). A check at 2000 points did not serve, because both configurations reach about 0.18 us there before the kit's junctions slow the step; at 5000 points the boost benches still reach 0.242 us against 0.240 us asked, so they keep the single check (they run at tt alone in the sign-off). With the stand-in the early check leaves rx_settle at tt unchanged (540.009 ns).

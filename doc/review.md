@@ -32,10 +32,10 @@ Each finding of the reviews, where the project tests it, and its figure. Unless 
 | G4 the model's compression names the wrong device | model bench: shares beside stress's | not run yet | open: closed with the model's rework |
 | G5 the sequencer's power read low | power bench beside the routed design's report_power | not run yet | open: closed with the model's rework |
 | G6 schematic wire loads missing on the TX side | sp_tx, deadtime on the schematic TX side | not run yet; the sizing study's `_loaded` rows show what they cost the SP3T (`doc/design-notes.md`) | open: closed with the model's rework, then by the drawn TX core |
-| G7 bench limits in minutes | every transient bench bounded by counts (`benches/include/bound.ngs`); the sign-off's 'tool:' reasons | see `doc/design-notes.md`, "Benches bounded by count" | met |
+| G7 bench limits in minutes | every transient bench bounded by counts (`benches/include/bound.ngs`); the sign-off's 'tool:' reasons | under the kit's junctions every large-signal and switching bench stops at a progress check, powerup and settle at 5000 points within about a minute (`doc/design-notes.md`, "Benches bounded by count"); `.ci/run` on a clean clone of 146726c with an empty HOME took 23 min 43 s, 2026-12-24 06:27 to 06:51 UTC | met |
 | G8 the documents quote different runs | this table's G and S rows, the design notes | each figure names its run | in part: the datasheet and the README's table of results follow with the model's rework |
 | G9 the RX path poorly matched | sp_rx return losses | 10.26 dB at ANT and 10.20 dB at RX at tt, 10.32 and 10.24 dB at ss_hot, with the redrawn core (`make extract-rc`, 03:45 UTC) | reported; the receive core's sizing used it |
 | S1 a second copy of the RX core misses rx_il | `make sizing` (join of block AC runs into the SPDT and the SP3T) | SP3T with the drawn core extracted with resistance: TX 1.125 dB, RX 1.818 dB, AUX 1.837 dB at ss_hot (budgets 1.15 and 1.85 dB; 03:52 to 03:54 UTC) | met in the join; the sp3 rows run when the third throw is built |
 | S2 the RF-metal budgets never checked in CI | row rx_path_r in `signoff/rx_core.toml` with `parasitics = "rc"` | 5.59 ohm at tt, 9.47 ohm at ss_hot (limit 14.5) | met |
 | S3 the SP3T's benches left out power-up | sp3_powerup | not built | open: closed with the third throw |
-| S4 the new benches take CI to about 63 minutes | CI on a clean clone | see the closing run in `doc/design-notes.md` | open until the third throw's benches are built; the SPDT's run is measured |
+| S4 the new benches take CI to about 63 minutes | CI on a clean clone | the SPDT's `.ci/run`: 36 min 32 s with the runs on four cores each (clean clone of f23adcd, 05:18 UTC), 29 min 06 s with each run on every core (e131bee, 05:55 UTC), 23 min 43 s with the early check (146726c, 06:27 UTC; 163 core-minutes) | open until the third throw's benches are built; the SPDT's run is measured |
