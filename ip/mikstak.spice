@@ -55,6 +55,10 @@ xsupply VDDH VDDL VSS PGOOD PRESENT supply_good
 * substrate. The RF nodes' lengths follow the block floor plan; a drawn block
 * loses its lines here: rx_i and the RX gates are inside the drawn RX core, while
 * ant_i and mid keep theirs for the routes between the blocks.
+* the TX and ANT blocks' met3 plates face their pads: 0.29 pF each to the substrate, as
+* the drawn RX core's block of the same 20 x 30 x 30 um MIMs shows at RX
+cw_tx_plate TX VSS 290f
+cw_ant_plate ANT VSS 290f
 cw_tx_i tx_i VSS 60f
 cw_ant_i ant_i VSS 80f
 cw_g_txs g_txs VSS 40f

@@ -88,3 +88,27 @@ N 400 -150 400 -170 {}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l10 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l12 sig_type=std_logic lab=b}
+T {WIRE LOADS, estimates until the TX core is drawn} 800 -350 0 0 0.3 0.3 {}
+T {finger metal across the device: 0.18 fF/um, as across each 2.496 mm device of the drawn RX stack} 800 -320 0 0 0.25 0.25 {}
+T {gate wiring to drain and to source: 0.058 fF/um each, as on the drawn RX stack} 800 -295 0 0 0.25 0.25 {}
+C {devices/capa.sym} 820 -200 0 0 {name=Cds1
+m=1
+value=0.454p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l13 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l14 sig_type=std_logic lab=b}
+C {devices/capa.sym} 960 -200 0 0 {name=Cgd1
+m=1
+value=0.146p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 960 -230 0 0 {name=l15 sig_type=std_logic lab=gate1}
+C {devices/lab_pin.sym} 960 -170 0 0 {name=l16 sig_type=std_logic lab=a}
+C {devices/capa.sym} 1100 -200 0 0 {name=Cgs1
+m=1
+value=0.146p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l17 sig_type=std_logic lab=gate1}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l18 sig_type=std_logic lab=b}

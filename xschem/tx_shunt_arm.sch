@@ -314,3 +314,69 @@ MF=40
 spiceprefix=X}
 N -560 840 -560 860 {}
 C {devices/lab_pin.sym} -560 860 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {WIRE LOADS, estimates until the TX core is drawn} 800 -350 0 0 0.3 0.3 {}
+T {finger metal across each device: 0.20 fF/um, as across the drawn 765 um RX shunt} 800 -320 0 0 0.25 0.25 {}
+T {gate wiring to drain and to source: 0.058 fF/um each, as on the drawn RX shunt} 800 -295 0 0 0.25 0.25 {}
+C {devices/capa.sym} 820 -200 0 0 {name=Cds1
+m=1
+value=0.150p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l48 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l49 sig_type=std_logic lab=n1}
+C {devices/capa.sym} 960 -200 0 0 {name=Cgd1
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 960 -230 0 0 {name=l50 sig_type=std_logic lab=gate1}
+C {devices/lab_pin.sym} 960 -170 0 0 {name=l51 sig_type=std_logic lab=top}
+C {devices/capa.sym} 1100 -200 0 0 {name=Cgs1
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l52 sig_type=std_logic lab=gate1}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l53 sig_type=std_logic lab=n1}
+C {devices/capa.sym} 820 -60 0 0 {name=Cds2
+m=1
+value=0.150p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 820 -90 0 0 {name=l54 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l55 sig_type=std_logic lab=n2}
+C {devices/capa.sym} 960 -60 0 0 {name=Cgd2
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 960 -90 0 0 {name=l56 sig_type=std_logic lab=gate2}
+C {devices/lab_pin.sym} 960 -30 0 0 {name=l57 sig_type=std_logic lab=n1}
+C {devices/capa.sym} 1100 -60 0 0 {name=Cgs2
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1100 -90 0 0 {name=l58 sig_type=std_logic lab=gate2}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l59 sig_type=std_logic lab=n2}
+C {devices/capa.sym} 820 80 0 0 {name=Cds3
+m=1
+value=0.150p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l60 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 820 110 0 0 {name=l61 sig_type=std_logic lab=ret}
+C {devices/capa.sym} 960 80 0 0 {name=Cgd3
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 960 50 0 0 {name=l62 sig_type=std_logic lab=gate3}
+C {devices/lab_pin.sym} 960 110 0 0 {name=l63 sig_type=std_logic lab=n2}
+C {devices/capa.sym} 1100 80 0 0 {name=Cgs3
+m=1
+value=0.044p
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1100 50 0 0 {name=l64 sig_type=std_logic lab=gate3}
+C {devices/lab_pin.sym} 1100 110 0 0 {name=l65 sig_type=std_logic lab=ret}
