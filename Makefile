@@ -112,14 +112,18 @@ extract-rc: netlist standin extract $(EXTRACTED_RC) venv
 	    --out build/signoff/extract_rc_$$view | grep -E '^sp_'; done
 
 # EACH BENCH AT TT, ON THE STAND-IN
-# $(1): the benches, one after another
-define sim_at_tt
-	@set -e; for b in $(1); do \
-	  echo "== $$b"; $(SIGNOFF) sim signoff/standin.toml $$b --corner tt; done
-endef
+# Side by side, each in its own run folder (build/signoff/standin.sim.BENCH) with one ngspice
+# thread, so the wait is the slowest bench's and not their sum.
+JOBS ?= $(shell nproc)
+BENCH_RUNS := $(BENCHES:%=sim-%)
+.PHONY: $(BENCH_RUNS)
 
 bench: netlist standin extract seq venv $(SEQ_FLOW)
-	$(call sim_at_tt,$(BENCHES))
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(BENCH_RUNS)
+
+$(BENCH_RUNS): sim-%:
+	@echo "== $*"
+	$(SIGNOFF) sim signoff/standin.toml $* --corner tt -j 1
 
 # TESTS, THE STAND-IN'S RUN AND THE SIGN-OFF
 # The stand-in is not a sign-off, but every row is judged on it: a miss not on the pending
@@ -156,7 +160,7 @@ rs-check: netlist standin extract venv
 	  $(SIGNOFF) sim signoff/standin.toml $$b --corner tt -D junctions=$$j | grep "^$$b"; done; done
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI (results in doc/design-notes.md)
-CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ss_cold ff_hot tt
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ss_cold_vddh_high ss_cold ff_hot tt
 .PHONY: crossings
 crossings: netlist standin extract venv
 	@status=0; for b in level_shifter level_shifter_bias mid_divider supply_good sp_tx sp_rx; do for c in $(CROSSING_CORNERS); do \
@@ -196,7 +200,7 @@ layout-png: build/layout/rx_core.gds
 # datasheet plots for doc/, from the stand-in's runs at tt (the PNGs are committed)
 PLOT_BENCHES := sp_tx sp_rx p1db harm stress settle
 plots: netlist standin extract seq venv
-	$(call sim_at_tt,$(PLOT_BENCHES))
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(PLOT_BENCHES:%=sim-%)
 	$(PYTHON) scripts/datasheet_plots.py --limits signoff/mikstak.limits.toml \
 	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
 

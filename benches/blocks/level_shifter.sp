@@ -1,12 +1,16 @@
 * level_shifter: edges, static current, default without VDDL
 
-* switching, 0.5 pF loads
+* SWITCHING
+* driven as in the IP, from a buf_2 on VDDL, and loaded with the TX arms' own gate networks
+* (q the series gate, qb the shunt's three), their RF nodes held at mid
 xswitch in q qb vddh vddl 0 level_shifter
 vvddh vddh 0 {vdd}
 vvddl vddl 0 {vlogic}
-vin in 0 pwl(0 0 500n 0 500.5n {vlogic} 1500n {vlogic} 1500.5n 0)
-cq q 0 0.5p
-cqb qb 0 0.5p
+vin in_drive 0 pwl(0 0 500n 0 500.5n {vlogic} 1500n {vlogic} 1500.5n 0)
+xdrive in_drive 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
+vmid mid 0 {vdd/2}
+xseries_load mid mid q vddh 0 0 tx_series_arm
+xshunt_load mid shunt_ret qb mid vddh 0 0 0 0 tx_shunt_arm
 
 * VDDL at 0, VDDH ramp
 xramp 0 ramp_q ramp_qb ramp_vddh 0 0 level_shifter
@@ -43,11 +47,11 @@ set num_threads=1
 save in q qb vddh vddl ramp_q ramp_qb ramp_vddh float_q float_qb float_vddh late_q late_qb drop_q drop_qb
 + i(vvddh) i(vvddl) i(vlate_vddh) i(vlate_vddl)
 * BOUND
-* sized on the crossings' five corners (benches/blocks/crossings.toml, 2026-12-24):
-* 2092 points at tt, 1.513 us reached in 209 at ff_hot
+* sized on the six crossings (benches/blocks/crossings.toml, 2026-12-24 08:03 UTC):
+* 2086 points at ss_cold_vddh_high, 1.517 us reached in 209 at ss_cold
 set bound_bench = level_shifter
-set bound_points = 2092
-set bound_reached = 1.5127e-6
+set bound_points = 2086
+set bound_reached = 1.5171e-6
 set bound_tran = ( 0.1n 20u 0 10n )
 source benches/include/bound.ngs
 let vh = v(vddh)[0]
