@@ -135,13 +135,27 @@ test-python: | venv
 	$(PYTHON) -m pytest -q tests
 
 test-rx-core: netlist extract
-	$(SIGNOFF) run signoff/rx_core.toml -j 2
+	$(call recorded_run,rx_core,$(SIGNOFF) run signoff/rx_core.toml -j 2)
 
 test-standin: $(SEQ_FLOW)
-	$(SIGNOFF) run signoff/standin.toml
+	$(call recorded_run,standin,$(SIGNOFF) run signoff/standin.toml)
 
 test-signoff: $(SEQ_FLOW)
-	$(SIGNOFF) run signoff/mikstak.toml
+	$(call recorded_run,mikstak,$(SIGNOFF) run signoff/mikstak.toml)
+
+# A RUN'S RECORD, FOR make datasheet
+# signoff empties build/signoff/NAME when it starts, so the record goes in once the run has
+# ended, whatever its verdict: the commit, whether the tree was clean, the UTC times and the
+# command. $(1): the run's folder name, $(2): the command
+define recorded_run
+	@start=$$(date -u +%Y-%m-%dT%H:%M:%SZ); commit=$$(git rev-parse HEAD); \
+	if [ -z "$$(git status --porcelain)" ]; then clean=true; else clean=false; fi; \
+	echo '$(2)'; $(2); status=$$?; mkdir -p build/signoff/$(1); \
+	printf 'command = "%s"\ncommit = "%s"\nclean = %s\nstart = %s\nend = %s\nexit = %s\n' \
+	  '$(2)' "$$commit" $$clean $$start $$(date -u +%Y-%m-%dT%H:%M:%SZ) $$status \
+	  > build/signoff/$(1)/run.toml; \
+	exit $$status
+endef
 
 clean:
 	rm -rf build
@@ -200,12 +214,13 @@ plots: netlist standin extract seq venv
 	$(PYTHON) scripts/datasheet_plots.py --limits signoff/mikstak.limits.toml \
 	  $(foreach b,$(PLOT_BENCHES),--$(subst _,-,$(b)) build/signoff/standin.sim.$(b)) -o doc
 
-# THE DATASHEET'S TABLES, FROM THE LAST make test (build/signoff/mikstak and standin)
-# DATASHEET_RUN names that run in the datasheet; p1db's sweep ends at 25 dBm (benches/p1db.sp),
-# where a figure is a bound
+# THE DATASHEET'S TABLES, THE README'S RESULTS AND THE REVIEW TABLE'S FIGURES
+# From the runs of one make test, named by the records in their folders (RUNS=DIR reads another
+# clone's build/signoff). p1db's sweep ends at 25 dBm (benches/p1db.sp), where a figure is a bound.
+RUNS ?= build/signoff
 .PHONY: datasheet
 datasheet: | venv
-	@test -n "$(DATASHEET_RUN)" || { echo 'datasheet: name the run, DATASHEET_RUN="..."' >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_table.py --limits signoff/mikstak.limits.toml \
-	  --signoff build/signoff/mikstak --standin build/signoff/standin \
-	  --signoff-run "$(DATASHEET_RUN)" --standin-run "$(DATASHEET_RUN)" --bound p1db=25 doc/datasheet.md
+	  --signoff $(RUNS)/mikstak --standin $(RUNS)/standin \
+	  --core $(RUNS)/rx_core --core-limits signoff/rx_core.toml \
+	  --bound p1db=25 README.md doc/datasheet.md doc/review.md
