@@ -1,6 +1,6 @@
 # Mikstak datasheet
 
-Mikstak is a single-pole double-throw transmit/receive switch IP for 915 MHz (the 902 to 928 MHz band) in SKY130, built for the radio of a wearable patient monitor. It connects a power amplifier at TX or a low-noise amplifier at RX to one antenna port, ANT, and handles 18 dBm at the TX port. Every switch device is an nfet_g5v0d10v5 in its own deep n-well with its gate, body and well floated through res_high_po resistors, the TX shunt is a stack of three devices and the RX series arm a stack of two, each with compensation capacitors, so the off devices share the RF swing. The IP contains its DC blocks, a mid-supply divider with a wake boost, level shifters from the logic supply to the switch supply, a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd. No external component is needed.
+Mikstak is a single-pole double-throw transmit/receive switch IP for 915 MHz (the 902 to 928 MHz band) in SKY130, built for the radio of a wearable patient monitor. It connects a power amplifier at TX or a low-noise amplifier at RX to one antenna port, ANT, and handles 18 dBm at the TX port. Every switch device is an nfet_g5v0d10v5 in its own deep n-well with its gate, body and well floated through res_high_po resistors, the TX series arm and the RX shunt are one device each, the TX shunt is a stack of three devices and the RX series arm a stack of two, each stack with compensation capacitors, so the off devices share the RF swing. The IP contains its DC blocks, a mid-supply divider with a wake boost, level shifters from the logic supply to the switch supply, a supply-good detector and a break-before-make sequencer in sky130_fd_sc_hd. No external component is needed.
 
 ## Pins
 
@@ -46,18 +46,18 @@ On each TXEN edge the sequencer first turns the on series arm off, waits 4 clock
 
 ## Electrical characteristics
 
-We take each figure from one of four views, named by the table's column groups (sign-off, stand-in) and its Source column:
+`signoff` is the project's sign-off, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. The sign-off configuration (`signoff/mikstak.toml`) simulates the kit's combined models; where its figure is missing or differs from the stand-in's, the row is pending with a 'tool:' reason (`signoff/pending`). Each figure comes from one of four views, named by the table's column groups (sign-off, stand-in) and its Source column:
 
-- **extracted**: the whole IP in ngspice with the RX core (RX series stack, RX shunt, RX DC block and its shifter) as Magic's extraction of its layout and every other block from its schematic, under the kit's models (`signoff/mikstak.toml`).
-- **stand-in**: the same netlist with the tub junctions' series resistance at the kit's ngspice-library value (`signoff/standin.toml`). Under the kit's combined models ngspice cannot keep current balance on the floated tubs and bodies, so the large-signal benches finish only on the stand-in. Where both views give a figure they agree within 0.004 dB on RX loss and 0.003 uW on power, while TX loss and isolation differ by 0.054 to 0.066 dB, more than the 0.05 dB the two are held to: the sign-off keeps those two rows open with the stand-in's figure.
+- **extracted**: the whole IP in ngspice with the RX core (RX series stack, RX shunt, RX DC block and its shifter) as Magic's capacitance-only extraction of its layout and every other block from its schematic, under the kit's models (`signoff/mikstak.toml`).
+- **stand-in**: the same netlist with the tub junctions' series resistance at the kit's ngspice-library value (`signoff/standin.toml`). Under the kit's combined models ngspice cannot keep current balance on the floated tubs and bodies, so the large-signal and switching benches finish only on the stand-in. TX loss and isolation differ between the two by more than the 0.05 dB that they are held to, so the sign-off keeps those rows pending with the stand-in's figure.
 - **model**: the closed-form model of `model/`, fitted at each corner from its own device and arm simulations.
 - **logic**: the sequencer's RTL and gate netlist in Icarus, and its routed layout in OpenROAD.
 
-Min, typ and max are over the five corners; typ is tt. A ">=" figure is a bound: the stepped-power sweep ends at 25 dBm without 1 dB of compression. "No figure" means the bench cannot finish under the kit's combined models, or, for the sp3 rows, that the third throw is not built yet. The tables below are written by `scripts/datasheet_table.py` (`make datasheet`) from the two runs of `make test` named above them.
+Min, typ and max are over the five corners; typ is tt. A ">=" figure is a bound: the stepped-power sweep ends at 25 dBm without 1 dB of compression. "No figure" means the bench cannot finish under the kit's combined models, or, for the sp3 rows, that the third throw is not built yet. Each row's status in each configuration is in the README's table of results. The tables below are written by `scripts/datasheet_table.py` (`make datasheet`) from the runs of one `make test`, named in their first line by the records that the runs left in their folders.
 
-<!-- BEGIN generated by scripts/datasheet_table.py: do not edit by hand -->
+<!-- BEGIN tables generated by scripts/datasheet_table.py: do not edit by hand -->
 
-Sign-off: make test in .ci/run on a clean clone of commit e131bee, 2026-12-24 05:55 to 06:24 UTC. Stand-in: make test in .ci/run on a clean clone of commit e131bee, 2026-12-24 05:55 to 06:24 UTC.
+Sign-off: `signoff run signoff/mikstak.toml`, commit ac30ad4, 2026-12-24 04:51 to 05:16 UTC, SIGNOFF OPEN. Stand-in: `signoff run signoff/standin.toml`, commit ac30ad4, 2026-12-24 04:51 to 05:13 UTC, SIGNOFF OPEN. RX core: `signoff run signoff/rx_core.toml -j 1`, commit ac30ad4, 2026-12-24 08:03 to 08:06 UTC, SIGNOFF PASS.
 
 | row | limit | unit | source | sign-off min | typ | max | stand-in min | typ | max |
 |---|---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The model beside the benches at each corner (losses and isolation in dB, the ben
 | ff_hot | 0.606 | 0.6844 | 1.227 | 1.219 | 0.0073 | 37.72 | 32.7 | 26.6 | 1.227 |
 | ff_cold | 0.466 | 0.542 | 0.933 | 0.932 | 0.0012 | 42.41 | 37.24 | 27.9 | 0.933 |
 
-<!-- END generated by scripts/datasheet_table.py -->
+<!-- END tables -->
 
 ## Sequencer
 
@@ -162,4 +162,4 @@ The model (`model/`) holds each switch device as the seed design's RF-floated de
 
 The arms and blocks are then joined as a network between three 50 ohm ports. The compression point is the available power at which the first of three limits is met: an off device of the RX series stack or of the TX shunt stack swings 2 (VDDH/2 + 0.3 V), which forward-biases a junction by 0.3 V, or 2 (V_th + VDDH/2), which turns its floated gate on; or the on TX series device swings 2 (VDDH/2 - V_th), at which its channel pinches off at the drain end. The off stacks' shares come from the same network. The noise figure of the passive switch equals its loss.
 
-The model agrees with the simulated ANT-to-RX loss of the whole switch with the extracted core within 0.031 dB at every corner, in both configurations. Its isolation is 4.5 to 5.2 dB above the bench's, because its C_ds is the device model's intrinsic one, near zero off, while the drawn device has about 0.4 pF of layout coupling across it. Its P1dB is the power at which the first limit is met, so it is conservative: 26.5 to 27.9 dBm over the corners, where the stand-in's sweep does not compress by 1 dB up to 25 dBm at any corner.
+The model agrees with the simulated ANT-to-RX loss of the whole switch with the extracted core within <!-- figure standin model_rx_il -->0.03078 dB at ss_hot<!-- /figure --> on the stand-in and <!-- figure signoff model_rx_il -->0.01578 dB at ss_hot<!-- /figure --> on the sign-off (model_rx_il, the worst corner). Its isolation is above the bench's (the tables above), because its C_ds is the device model's intrinsic one, near zero off, while the drawn device has about 0.4 pF of layout coupling across it. Its P1dB is the power at which the first limit is met, so it is conservative, where the stand-in's sweep does not compress by 1 dB up to 25 dBm at any corner.
