@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each case below
-held for the plan as it stood; the table gives the failing case, how much it
+The record holds seven reviews: two of the plan, before and during the first
+cut, then one each of the first cut, the changes after it, the drawn RX core,
+the built design and the third throw's plan. Each case held for the design as
+it stood when it was reviewed. The tables give the failing case, how much it
 mattered, what changed, and the test or run that covers it. Figures and the
 state of each test are in ``doc/review.md``.
 
@@ -185,9 +187,10 @@ Review of the changes after the first cut
 Held on the changes made to close the power-up junction row: bias and boost
 from a flop cleared only by PD, a 0.9 kohm boost leg, a 0.55 kohm TX return
 resistor with 600 um TX shunt devices, qb's fall held back about 90 ns in the
-level shifter, and the substrate network between the tubs' own pins. It was
-done by reading and hand calculation against the specification and the plan;
-nothing was simulated for it.
+level shifter, and the substrate network between the tubs' own pins. The
+netlists were read against the specification and the plan, and the cases
+below were estimated from the devices' figures and the nodes' capacitances.
+Nothing was simulated for it.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +206,7 @@ nothing was simulated for it.
        divider enable and the boost leg's pfet, while the boost nfet turns on
        at once. Each boost turn-on with mid already charged (PD released
        within about 35 us, or a brown-out that clears the state with PD low)
-       pulls mid down for about 90 ns at tt and 160 ns at ss_hot: by hand,
+       pulls mid down for about 90 ns at tt and 160 ns at ss_hot: estimated,
        mid 1.50 to 0.74 V and tx_i 1.50 to 0.88 V at ss_hot, about 0.46 V of
        forward bias at 18 dBm against 0.3 V.
      - Medium
@@ -250,7 +253,7 @@ nothing was simulated for it.
        ``powerup`` after the change: startup_junction 0.269 V at ss_cold and
        0.145 V at tt, overlap 0 (12:33 to 12:41 UTC).
 
-Checked and found sound by hand: the logic's transitions, dead time (25 to
+Checked by reading and estimate and found sound: the logic's transitions, dead time (25 to
 35 ns estimated at the slow corner against 10 ns), RX settling (about 730 ns
 at ss_cold), power (about 48 uW), loss and isolation with the wider shunt,
 the scaled compensation capacitors, the start-up margin, the boost's
@@ -384,8 +387,11 @@ extraction in sp_rx and sp_tx. Figures and runs are in ``doc/review.md``.
    * - G8
      - The documents quote different runs.
      - Low-medium
-     - The review table quotes one run; the rest with the model's rework.
-     - ``doc/review.md``
+     - ``make datasheet`` writes the README's table of results, the
+       datasheet's tables and the review table's row figures from the runs of
+       one ``make test``, named by the records that the runs leave in their
+       folders.
+     - ``make datasheet``; ``tests/test_datasheet_table.py``
    * - G9
      - The RX path is poorly matched (return loss about 10 dB).
      - Low
