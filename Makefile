@@ -146,10 +146,11 @@ test-signoff: $(SEQ_FLOW)
 # A RUN'S RECORD, FOR make datasheet
 # signoff empties build/signoff/NAME when it starts, so the record goes in once the run has
 # ended, whatever its verdict: the commit, whether the tree was clean, the UTC times and the
-# command. $(1): the run's folder name, $(2): the command
+# command. Untracked files do not count, as test-python's cache appears beside the runs.
+# $(1): the run's folder name, $(2): the command
 define recorded_run
 	@start=$$(date -u +%Y-%m-%dT%H:%M:%SZ); commit=$$(git rev-parse HEAD); \
-	if [ -z "$$(git status --porcelain)" ]; then clean=true; else clean=false; fi; \
+	if [ -z "$$(git status --porcelain --untracked-files=no)" ]; then clean=true; else clean=false; fi; \
 	echo '$(2)'; $(2); status=$$?; mkdir -p build/signoff/$(1); \
 	printf 'command = "%s"\ncommit = "%s"\nclean = %s\nstart = %s\nend = %s\nexit = %s\n' \
 	  '$(2)' "$$commit" $$clean $$start $$(date -u +%Y-%m-%dT%H:%M:%SZ) $$status \
