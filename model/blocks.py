@@ -133,26 +133,44 @@ def s_to_y(s, z0=Z0):
     return (unit - s) @ np.linalg.inv(unit + s) / z0
 
 
-def pi_shunts(y):
-    """Each port's admittance to ground in the Pi (complete-graph) equivalent of Y."""
+def node_loads(y):
+    """Each node's admittance to ground: the current into it with every node at 1 V. No
+    element between two of the nodes carries any, so only the paths to ground are left
+    (floated gates and bodies, tubs, R_SD, wiring, anything to ground)."""
     return y.sum(axis=1)
 
 
-def simulated_rx_loss(work, header, cells, root, f0):
-    """ANT-to-RX loss of the whole switch in receive, as the sp_rx bench holds it."""
-    deck = Path(work) / "model_switch_rx.sp"
-    deck.write_text(
-        "Whole switch in receive, ANT to RX\n"
+# THE WHOLE SWITCH
+def whole_switch(work, header, cells, root, f0, transmit, probes=()):
+    """S among TX, ANT and RX of the whole switch in one state, as sp_tx and sp_rx hold it,
+    and the probed nodes' voltages for a 1 V EMF behind 50 ohm at TX."""
+    name = "model_switch_" + ("tx" if transmit else "rx")
+    columns = " ".join(f"s_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3))
+    lines = [
+        f"Whole switch, {'transmit' if transmit else 'receive'}, TX ANT RX\n"
         f".include {header}\n.include {cells}\n"
         f".include {root}/ip/mikstak.spice\n.include {root}/benches/include/switch.spice\n"
-        f".include {root}/benches/include/held.spice\n.param txen=0\n"
+        f".include {root}/benches/include/held.spice\n.param txen={1 if transmit else 0}\n"
         "vtx tx 0 dc 0 ac 1 portnum 1 z0 50\nvant ant 0 dc 0 ac 0 portnum 2 z0 50\n"
         "vrx rx 0 dc 0 ac 0 portnum 3 z0 50\n"
         ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
         f"source {root}/benches/include/state.ngs\n"
         f"sp lin 3 {f0 - 1e6:.6g} {f0 + 1e6:.6g} 0\n"
-        "wrdata model_switch_rx.txt "
-        + " ".join(f"s_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3)) + "\n.endc\n.end\n")
-    run_ngspice(deck)
-    s = read_s(Path(work) / "model_switch_rx.txt", 3, f0)
-    return -20.0 * np.log10(abs(s[2, 1]))
+        f"wrdata {name}.txt {columns}\n"]
+    if probes:
+        # the port sources are 1 V behind their z0 in an ac run too
+        lines.append(f"ac lin 1 {f0:.6g} {f0:.6g}\n")
+        for k, node in enumerate(probes):
+            lines.append(f"let re{k} = real(v({node}))\nlet im{k} = imag(v({node}))\n"
+                         f"echo \"probe {node} $&re{k} $&im{k}\"\n")
+    lines.append(".endc\n.end\n")
+    deck = Path(work) / f"{name}.sp"
+    deck.write_text("".join(lines))
+    output = run_ngspice(deck)
+    s = read_s(Path(work) / f"{name}.txt", 3, f0)
+    found = {m[0]: complex(float(m[1]), float(m[2]))
+             for m in re.findall(r"^probe (\S+) (\S+) (\S+)$", output, re.MULTILINE)}
+    missing = [node for node in probes if node not in found]
+    if missing:
+        raise SimulationError(f"{deck.name} printed no {', '.join(missing)}")
+    return s, {node: found[node] for node in probes}

@@ -48,63 +48,94 @@ def capacitor(omega, c):
     return 1.0 / (1j * omega * c)
 
 
-# A STACK
-def stack_impedances(omega, devices, on, compensation=()):
-    """Each device's impedance, top first; compensation[k] is the capacitor across device k."""
-    impedances = []
-    for k, device in enumerate(devices):
-        if on:
-            z = z_on(omega, device["r_on"], device["c_g"], device["c_b"], device.get("r_ds", 0.0))
-        else:
-            z = z_off(omega, device["c_g"], device["c_ds"], device["c_b"], device.get("r_ds", 0.0))
-            if k < len(compensation) and compensation[k] > 0:
-                z = 1.0 / (1.0 / z + 1j * omega * compensation[k])
-        impedances.append(z)
-    return impedances
+# ONE DEVICE IN ITS STACK
+def device_impedance(omega, device, on, compensation=0.0):
+    """Z_on or Z_off of one device with its compensation capacitor across it. On, the
+    layout's C_ds is put beside Z_on as well, where it hardly counts."""
+    if on:
+        z = z_on(omega, device["r_on"], device["c_g_on"], device["c_b"], device.get("r_ds", 0.0))
+        across = compensation + device["c_ds"]
+    else:
+        z = z_off(omega, device["c_g"], device["c_ds"], device["c_b"], device.get("r_ds", 0.0))
+        across = compensation
+    if across > 0:
+        z = 1.0 / (1.0 / z + 1j * omega * across)
+    return z
 
 
-# THE NETWORK: SERIES IMPEDANCES, SHUNT ADMITTANCES, 50 OHM PORTS
+# THE NETWORK: NODAL ADMITTANCE OF BLOCKS, 50 OHM PORTS
+class NetworkError(Exception):
+    pass
+
+
 class Network:
+    """Blocks joined by node name; node '0' is ground."""
+
     def __init__(self):
         self.nodes = []
-        self.series = []
-        self.shunts = []
+        self.parts = []
 
-    def node(self, name):
-        if name not in self.nodes:
-            self.nodes.append(name)
-        return self.nodes.index(name)
+    def add(self, y, nodes):
+        y = np.asarray(y, dtype=complex)
+        if y.shape != (len(nodes), len(nodes)):
+            raise NetworkError(f"a {y.shape} matrix on {len(nodes)} nodes")
+        if not np.all(np.isfinite(y)):
+            raise NetworkError(f"a block on {nodes} has a non-finite admittance")
+        for node in nodes:
+            if node != "0" and node not in self.nodes:
+                self.nodes.append(node)
+        self.parts.append((y, list(nodes)))
 
     def add_series(self, a, b, z):
         if z == 0:
-            raise ValueError(f"zero impedance between {a} and {b}")
-        self.series.append((self.node(a), self.node(b), complex(z)))
+            raise NetworkError(f"zero impedance between {a} and {b}")
+        g = 1.0 / complex(z)
+        self.add([[g, -g], [-g, g]], [a, b])
 
     def add_shunt(self, a, y):
-        self.shunts.append((self.node(a), complex(y)))
+        self.add([[y]], [a])
 
-    def solve(self, shunts, currents):
-        """Node voltages with extra shunt admittances and injected currents, by node name."""
+    def matrix(self):
         n = len(self.nodes)
-        y = np.zeros((n, n), dtype=complex)
-        for a, b, z in self.series:
-            y[a, a] += 1 / z
-            y[b, b] += 1 / z
-            y[a, b] -= 1 / z
-            y[b, a] -= 1 / z
-        for a, admittance in self.shunts:
-            y[a, a] += admittance
-        for name, admittance in shunts.items():
-            y[self.node(name), self.node(name)] += admittance
-        current = np.zeros(n, dtype=complex)
-        for name, value in currents.items():
-            current[self.node(name)] = value
-        v = np.linalg.solve(y, current)
-        return {name: v[i] for i, name in enumerate(self.nodes)}
+        total = np.zeros((n, n), dtype=complex)
+        for y, nodes in self.parts:
+            index = [self.nodes.index(x) if x != "0" else -1 for x in nodes]
+            for i, row in enumerate(index):
+                for j, col in enumerate(index):
+                    if row >= 0 and col >= 0:
+                        total[row, col] += y[i, j]
+        return total
+
+    def terminated(self, ports, z0=Z0):
+        missing = [p for p in ports if p not in self.nodes]
+        if missing:
+            raise NetworkError(f"ports not in the network: {missing}")
+        y = self.matrix()
+        for port in ports:
+            k = self.nodes.index(port)
+            y[k, k] += 1.0 / z0
+        return y
 
     def voltages(self, ports, source, z0=Z0):
         """Node voltages for a 1 V EMF behind z0 at source, every other port in z0."""
-        return self.solve({port: 1 / z0 for port in ports}, {source: 1 / z0})
+        y = self.terminated(ports, z0)
+        current = np.zeros(len(self.nodes), dtype=complex)
+        current[self.nodes.index(source)] = 1.0 / z0
+        v = np.linalg.solve(y, current)
+        return dict(zip(self.nodes, v))
+
+    def s(self, ports, z0=Z0):
+        """S matrix among the port nodes, each port in z0."""
+        y = self.terminated(ports, z0)
+        index = [self.nodes.index(p) for p in ports]
+        s = np.zeros((len(ports), len(ports)), dtype=complex)
+        for col, source in enumerate(index):
+            current = np.zeros(len(self.nodes), dtype=complex)
+            current[source] = 1.0 / z0
+            v = np.linalg.solve(y, current)
+            s[:, col] = 2.0 * v[index]
+            s[col, col] -= 1.0
+        return s
 
     def loss_db(self, ports, source, load, z0=Z0):
         """-20 log |S(load, source)|: S21 = 2 V(load) / EMF."""
@@ -132,28 +163,14 @@ def on_device_swing_limit(v_th, vddh):
     return 2.0 * (vddh / 2.0 - v_th)
 
 
-def stack_shares(impedances, node_shunts, top_voltage=1.0):
-    """Each device's share of an off stack's swing over an even share.
-
-    impedances: top to bottom; node_shunts: admittance to ground at each inner node.
-    The top is driven, the bottom is held at ground. Returns (shares, largest fraction
-    of the top's swing across one device).
-    """
-    count = len(impedances)
-    if len(node_shunts) != count - 1:
-        raise ValueError("one shunt for each inner node")
-    network = Network()
-    for k, z in enumerate(impedances):
-        network.add_series(f"n{k}", f"n{k + 1}", z)
-    for k, y in enumerate(node_shunts):
-        network.add_shunt(f"n{k + 1}", y)
-    # the top driven through a small resistance, the bottom grounded through another
-    stiff = 1e9
-    v = network.solve({"n0": stiff, f"n{count}": stiff}, {"n0": stiff * top_voltage})
-    volts = [v[f"n{k}"] for k in range(count + 1)]
-    swings = np.array([abs(volts[k] - volts[k + 1]) for k in range(count)])
+def stack_shares(volts):
+    """Each device's share of a stack's swing over an even share, and its largest fraction
+    of the top node's swing; volts: the stack's nodes, top first."""
+    swings = np.array([abs(volts[k] - volts[k + 1]) for k in range(len(volts) - 1)])
     whole = abs(volts[0] - volts[-1])
-    return swings / (whole / count), float(swings.max() / abs(volts[0]))
+    if whole == 0 or volts[0] == 0:
+        raise ValueError("the stack does not swing")
+    return list(swings / (whole / len(swings))), float(swings.max() / abs(volts[0]))
 
 
 def dbm_available(emf_peak, z0=Z0):

@@ -83,6 +83,22 @@ def capacitors(cell):
     return found
 
 
+def plain_capacitors(cell):
+    """C lines of a cell: (name, node, node, farads)."""
+    found = []
+    for line in cell[1]:
+        words = line.split()
+        if not words[0].lower().startswith("c"):
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
+        parameters = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if len(positional) != 3:
+            raise NetlistError(f"unread capacitor line: {line}")
+        count = int(number(parameters.get("m", "1")))
+        found.append((words[0], positional[0], positional[1], spice_number(positional[2]) * count))
+    return found
+
+
 def chain(devices, top, bottom):
     """The devices between top and bottom in order, each as (device, upper node, lower node)."""
     remaining = list(devices)

@@ -14,6 +14,8 @@ import numpy as np
 from . import blocks
 from . import equations as eq
 from . import netlist
+from . import topology
+from .topology import ROUTE
 
 F0 = 915e6
 Z0 = 50.0
@@ -22,70 +24,47 @@ V_JUNCTION = 0.3   # V: the most forward bias the specification allows a junctio
 CHECK_DB = 0.02    # dB: the SPDT join against the whole switch
 
 
-class JoinError(Exception):
-    pass
+JoinError = topology.JoinError
 
 
-# JOINING BLOCK Y MATRICES
-class Join:
-    """Nodal network of block admittance matrices; node '0' is ground."""
+# BLOCK Y MATRICES AS THE TOPOLOGY'S BLOCKS
+NEEDED = ("dc_block", "tx_series_on", "tx_series_off", "tx_shunt_on", "tx_shunt_off",
+          "core_on", "core_off")
 
-    def __init__(self):
-        self.nodes = []
-        self.parts = []
 
-    def add(self, y, nodes):
-        y = np.asarray(y, dtype=complex)
-        if y.shape != (len(nodes), len(nodes)):
-            raise JoinError(f"a {y.shape} matrix on {len(nodes)} nodes")
-        if not np.all(np.isfinite(y)):
-            raise JoinError(f"a block on {nodes} has a non-finite admittance")
-        for node in nodes:
-            if node != "0" and node not in self.nodes:
-                self.nodes.append(node)
-        self.parts.append((y, list(nodes)))
+class BlockParts:
+    """arms: 2x2 Y of dc_block (pad, inner), tx_series (tx_i, ant_i), core (a, pad); 1x1 Y
+    of tx_shunt (tx_i)."""
 
-    def add_series(self, a, b, z):
-        if z == 0:
-            raise JoinError(f"zero impedance between {a} and {b}")
-        g = 1.0 / z
-        self.add([[g, -g], [-g, g]], [a, b])
-
-    def add_shunt(self, a, y):
-        self.add([[y]], [a])
-
-    def matrix(self):
-        n = len(self.nodes)
-        total = np.zeros((n, n), dtype=complex)
-        for y, nodes in self.parts:
-            index = [self.nodes.index(x) if x != "0" else -1 for x in nodes]
-            for i, row in enumerate(index):
-                for j, col in enumerate(index):
-                    if row >= 0 and col >= 0:
-                        total[row, col] += y[i, j]
-        return total
-
-    def s(self, ports, z0=Z0):
-        """S matrix among the port nodes, each port in z0."""
-        missing = [p for p in ports if p not in self.nodes]
+    def __init__(self, arms):
+        missing = [k for k in NEEDED if k not in arms]
         if missing:
-            raise JoinError(f"ports not in the network: {missing}")
-        y = self.matrix()
-        index = [self.nodes.index(p) for p in ports]
-        for k in index:
-            y[k, k] += 1.0 / z0
-        s = np.zeros((len(ports), len(ports)), dtype=complex)
-        for col, source in enumerate(index):
-            current = np.zeros(len(self.nodes), dtype=complex)
-            current[source] = 1.0 / z0
-            v = np.linalg.solve(y, current)
-            s[:, col] = 2.0 * v[index]
-            s[col, col] -= 1.0
-        return s, y
+            raise JoinError(f"blocks missing: {', '.join(missing)}")
+        self.arms = arms
 
+    def check(self):
+        """Each arm's on run must pass more than its off run: a swap fails here."""
+        for key in ("tx_series", "core"):
+            on, off = self.arms[f"{key}_on"], self.arms[f"{key}_off"]
+            if abs(on[0, 1]) <= abs(off[0, 1]):
+                raise JoinError(f"{key}: the on run passes {abs(on[0, 1]):.3g} S, the off run "
+                                f"{abs(off[0, 1]):.3g} S; on and off look swapped")
+        on, off = self.arms["tx_shunt_on"], self.arms["tx_shunt_off"]
+        if abs(on[0, 0]) <= abs(off[0, 0]):
+            raise JoinError("tx_shunt: the on run loads less than the off run; on and off "
+                            "look swapped")
 
-def loss_db(s, load, source):
-    return -20.0 * math.log10(abs(s[load, source]))
+    def dc_block(self, net, pad, inner):
+        net.add(self.arms["dc_block"], [pad, inner])
+
+    def tx_series(self, net, a, b, on):
+        net.add(self.arms["tx_series_on" if on else "tx_series_off"], [a, b])
+
+    def tx_shunt(self, net, top, on):
+        net.add(self.arms["tx_shunt_on" if on else "tx_shunt_off"], [top])
+
+    def core(self, net, name, a, pad, on):
+        net.add(self.arms["core_on" if on else "core_off"], [a, pad])
 
 
 def series_y(z):
@@ -93,99 +72,12 @@ def series_y(z):
     return np.array([[g, -g], [-g, g]], dtype=complex)
 
 
-# STATES OF EACH TOP
-# which receive core is on; the TX series arm is on only in transmit, its shunt otherwise
-STATES = {
-    "spdt": {"tx": (), "rx": ("rx",)},
-    "sp3t": {"tx": (), "rx": ("rx",), "aux": ("aux",)},
-}
-PORTS = {"spdt": ["TX", "ANT", "RX"], "sp3t": ["TX", "ANT", "RX", "AUX"]}
-
-
-def check_states(arms):
-    """Each arm's on run must pass more than its off run: a swap fails here."""
-    for key in ("tx_series", "core"):
-        on, off = arms[f"{key}_on"], arms[f"{key}_off"]
-        if abs(on[0, 1]) <= abs(off[0, 1]):
-            raise JoinError(f"{key}: the on run passes {abs(on[0, 1]):.3g} S, the off run "
-                            f"{abs(off[0, 1]):.3g} S; on and off look swapped")
-    on, off = arms["tx_shunt_on"], arms["tx_shunt_off"]
-    if abs(on[0, 0]) <= abs(off[0, 0]):
-        raise JoinError("tx_shunt: the on run loads less than the off run; on and off look swapped")
-
-
-NEEDED = ("dc_block", "tx_series_on", "tx_series_off", "tx_shunt_on", "tx_shunt_off",
-          "core_on", "core_off")
-
-
-def network(arms, top, state, wires, route=None, omega=2 * math.pi * F0):
-    """The top's network in one state. arms: 2x2 Y of dc_block (pad, inner), tx_series
-    (tx_i, ant_i), core (a, pad); 1x1 Y of tx_shunt (tx_i). wires: {node: farads}.
-    route: (ohms, farads) from ANT's node to the second core, half the capacitance at
-    each end."""
-    if top not in STATES or state not in STATES[top]:
-        raise JoinError(f"no state {state} in {top}")
-    missing = [k for k in NEEDED if k not in arms]
-    if missing:
-        raise JoinError(f"blocks missing: {', '.join(missing)}")
-    check_states(arms)
-    on_cores = STATES[top][state]
-    transmit = state == "tx"
-    join = Join()
-    join.add(arms["dc_block"], ["TX", "tx_i"])
-    join.add(arms["dc_block"], ["ANT", "ant_i"])
-    for node, farads in wires.items():
-        join.add_shunt(node, 1j * omega * farads)
-    join.add(arms["tx_series_on" if transmit else "tx_series_off"], ["tx_i", "ant_i"])
-    join.add(arms["tx_shunt_off" if transmit else "tx_shunt_on"], ["tx_i"])
-    join.add(arms["core_on" if "rx" in on_cores else "core_off"], ["ant_i", "RX"])
-    if top == "sp3t":
-        if route is None:
-            raise JoinError("the SP3T needs the second core's route")
-        ohms, farads = route
-        join.add_shunt("ant_i", 0.5j * omega * farads)
-        join.add_series("ant_i", "aux_a", ohms)
-        join.add_shunt("aux_a", 0.5j * omega * farads)
-        join.add(arms["core_on" if "aux" in on_cores else "core_off"], ["aux_a", "AUX"])
-    s, _ = join.s(PORTS[top])
-    return s, join
-
-
 def top_figures(arms, top, wires, route=None):
-    ports = PORTS[top]
-    k = {p: i for i, p in enumerate(ports)}
-    figures = {}
-    s, _ = network(arms, top, "tx", wires, route)
-    figures["tx_il_db"] = loss_db(s, k["ANT"], k["TX"])
-    figures["tx_rx_iso_db"] = loss_db(s, k["RX"], k["TX"])
-    figures["rl_tx_db"] = loss_db(s, k["TX"], k["TX"])
-    figures["rl_ant_tx_db"] = loss_db(s, k["ANT"], k["ANT"])
-    if top == "sp3t":
-        figures["tx_aux_iso_db"] = loss_db(s, k["AUX"], k["TX"])
-    receive = ["rx"] + (["aux"] if top == "sp3t" else [])
-    for throw in receive:
-        s, _ = network(arms, top, throw, wires, route)
-        pad = k[throw.upper()]
-        figures[f"{throw}_il_db"] = loss_db(s, pad, k["ANT"])
-        figures[f"rl_ant_{throw}_db"] = loss_db(s, k["ANT"], k["ANT"])
-        figures[f"rl_{throw}_db"] = loss_db(s, pad, pad)
-    if top == "sp3t":
-        s, _ = network(arms, top, "rx", wires, route)
-        figures["rx_aux_iso_db"] = loss_db(s, k["AUX"], k["RX"])
-    return figures
+    return topology.figures(BlockParts(arms), top, wires, route)
 
 
 def node_voltages(arms, top, state, wires, route=None):
-    """Node voltages for a 1 V EMF behind 50 ohm at TX."""
-    _, join = network(arms, top, state, wires, route)
-    y = join.matrix()
-    ports = PORTS[top]
-    for p in ports:
-        y[join.nodes.index(p), join.nodes.index(p)] += 1.0 / Z0
-    current = np.zeros(len(join.nodes), dtype=complex)
-    current[join.nodes.index("TX")] = 1.0 / Z0
-    v = np.linalg.solve(y, current)
-    return dict(zip(join.nodes, v))
+    return topology.node_voltages(BlockParts(arms), top, state, wires, route)
 
 
 # CANDIDATE RECEIVE CORES
@@ -518,14 +410,6 @@ def stack_swings(work, name, nodes):
     return [found[n] for n in nodes]
 
 
-def shares_of(volts):
-    """Each device's share of the stack's swing over an even share, and its largest
-    fraction of the top node's swing."""
-    swings = np.array([abs(volts[k] - volts[k + 1]) for k in range(len(volts) - 1)])
-    whole = abs(volts[0] - volts[-1])
-    return list(swings / (whole / len(swings))), float(swings.max() / abs(volts[0]))
-
-
 # COMPRESSION: THE FIRST LIMIT
 def first_limits(vdd, v_th_off, v_th_on, fraction, v_ant, v_tx_i):
     """TX input power (dBm) where an off receive device, or the on TX series device, meets
@@ -539,32 +423,6 @@ def first_limits(vdd, v_th_off, v_th_on, fraction, v_ant, v_tx_i):
 def thresholds(work, header, cells, devices):
     ops, _ = blocks.device_op(work, header, cells, devices, {})
     return {key: (op["off"]["vth"], op["on"]["vth"]) for key, op in ops.items()}
-
-
-# THE WHOLE SWITCH, FOR THE CHECK
-def whole_switch(work, header, cells, transmit):
-    name = "sizing_switch_" + ("tx" if transmit else "rx")
-    deck = Path(work) / f"{name}.sp"
-    deck.write_text(
-        f"Whole switch, {'transmit' if transmit else 'receive'}, TX ANT RX\n"
-        f".include {header}\n.include {cells}\n"
-        f".include {ROOT}/ip/mikstak.spice\n.include {ROOT}/benches/include/switch.spice\n"
-        f".include {ROOT}/benches/include/held.spice\n.param txen={1 if transmit else 0}\n"
-        "vtx tx 0 dc 0 ac 1 portnum 1 z0 50\nvant ant 0 dc 0 ac 0 portnum 2 z0 50\n"
-        "vrx rx 0 dc 0 ac 0 portnum 3 z0 50\n"
-        ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
-        f"source {ROOT}/benches/include/state.ngs\n"
-        f"sp lin 3 {F0 - 1e6:.6g} {F0 + 1e6:.6g} 0\n"
-        f"wrdata {name}.txt " + " ".join(f"s_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3))
-        + "\n.endc\n.end\n")
-    blocks.run_ngspice(deck)
-    return blocks.read_s(Path(work) / f"{name}.txt", 3, F0)
-
-
-# ROUTE OF THE SECOND CORE
-# From ANT's node to the AUX core's a: about 150 um of a 30 um metal4/metal5 sheet, 0.047 ohm
-# a square on metal4 (5 squares), with 8.5 aF/um^2 and 40 aF/um of fringe to the substrate
-ROUTE = (0.25, 150 * 30 * 8.5e-18 + 2 * 150 * 40e-18)
 
 
 # CANDIDATES
@@ -648,8 +506,7 @@ def sizes(candidate):
 
 
 def study(work, header, cells, vdd, names=None):
-    wires = netlist.wire_capacitors((ROOT / "ip" / "mikstak.spice").read_text(), "mikstak_switch",
-                                    ["tx_i", "ant_i"])
+    wires = topology.wires((ROOT / "ip" / "mikstak.spice").read_text())
     result = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "check": {}, "candidates": {},
               "started": utc_now(), "route": {"ohms": ROUTE[0], "farads": ROUTE[1]},
               "wiring_ohms": WIRING}
@@ -660,10 +517,10 @@ def study(work, header, cells, vdd, names=None):
                            else "schematic")
     core = netlist_core_arms(work, header, cells)
     joined = top_figures({**base, **core}, "spdt", wires)
-    s_tx = whole_switch(work, header, cells, True)
-    s_rx = whole_switch(work, header, cells, False)
-    whole = {"tx_il_db": loss_db(s_tx, 1, 0), "tx_rx_iso_db": loss_db(s_tx, 2, 0),
-             "rx_il_db": loss_db(s_rx, 2, 1)}
+    s_tx, _ = blocks.whole_switch(work, header, cells, ROOT, F0, True)
+    s_rx, _ = blocks.whole_switch(work, header, cells, ROOT, F0, False)
+    whole = {"tx_il_db": topology.loss_db(s_tx, 1, 0), "tx_rx_iso_db": topology.loss_db(s_tx, 2, 0),
+             "rx_il_db": topology.loss_db(s_rx, 2, 1)}
     result["check"] = {"joined": {k: joined[k] for k in whole}, "whole": whole,
                        "error_db": max(abs(joined[k] - whole[k]) for k in ("tx_il_db", "rx_il_db"))}
     result["netlist_core"] = {"spdt": joined,
@@ -688,7 +545,7 @@ def study(work, header, cells, vdd, names=None):
             tx = shunt_wiring(tx, WIRING["shunt"])
         core, volts = candidate_core_arms(work, header, cells, candidate)
         arms = {**tx, **core}
-        shares, fraction = shares_of(volts)
+        shares, fraction = eq.stack_shares(volts)
         entry = {"label": candidate.label(), "notes": candidate.notes, "shares": shares,
                  "sizes": sizes(candidate), "fraction": fraction}
         for top in ("spdt", "sp3t"):

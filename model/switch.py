@@ -1,13 +1,17 @@
-"""The switch as the model holds it: parameters fitted from block simulations, and the
-closed-form network that gives its loss, isolation, compression and noise."""
+"""The switch as the model holds it: each device and capacitor in closed form, each node's
+physical load from a block run that probes every node, and the tops joined from them."""
 
 import math
+
+import numpy as np
 
 from . import blocks
 from . import equations as eq
 from . import netlist
+from . import topology
 
 V_JUNCTION = 0.3   # V: the most forward bias the specification allows a junction
+GROUND = "vss"
 
 PORTS = {
     "tx_series_arm": ["a", "b", "g", "vddh", "vss", "sub1"],
@@ -17,74 +21,102 @@ PORTS = {
     "dc_block": ["p", "n", "mid", "vss"],
 }
 
-# each arm by AC: the deck's lines and its ports, for each state
-ARM_DECKS = {
-    "tx_series": ("vg g 0 {gate}\nxarm a b g vddh 0 0 tx_series_arm\n", ["a", "b"]),
-    "tx_shunt": ("vg g 0 {gate}\nxarm top ret g mid vddh 0 0 0 0 tx_shunt_arm\n"
-                 "rdummy dummy 0 1k\n", ["top", "dummy"]),
-    "rx_core": ("vrx_on rx_on 0 {logic}\n"
-                "xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on t1 t2 ts b1 b2 bs rx_core\n"
-                "xtubs t1 t2 ts b1 b2 bs 0 0 0 rx_core_tubs\n", ["a", "b", "rx"]),
-    "dc_block": ("xblock p n mid 0 dc_block\n", ["p", "n"]),
+# BLOCK RUNS: the block's instance in the deck, and its stacks (top, bottom)
+BLOCKS = {
+    "tx_series": {"cell": "tx_series_arm", "instance": "xarm",
+                  "line": "vg g 0 {gate}\nxarm a b g vddh 0 0 tx_series_arm\n",
+                  "stacks": {"tx_series": ("a", "b")}},
+    "tx_shunt": {"cell": "tx_shunt_arm", "instance": "xarm",
+                 "line": "vg g 0 {gate}\nxarm top ret g mid vddh 0 0 0 0 tx_shunt_arm\n",
+                 "stacks": {"tx_shunt": ("top", "ret")}},
+    "rx_core": {"cell": "rx_core", "instance": "xcore",
+                "line": "vrx_on rx_on 0 {logic}\n"
+                        "xcore a b rx g_series g_shunt mid vddh vddl 0 rx_on t1 t2 ts b1 b2 bs "
+                        "rx_core\nxtubs t1 t2 ts b1 b2 bs 0 0 0 rx_core_tubs\n",
+                "stacks": {"rx_series": ("a", "b"), "rx_shunt": ("b", "ret")},
+                "pads": ["rx"]},
+    "dc_block": {"cell": "dc_block", "instance": "xblock", "line": "xblock p n mid 0 dc_block\n",
+                 "stacks": {}, "pads": ["p", "n"]},
 }
-GATE = {"on": "{vdd}", "off": "0"}
-LOGIC = {"rx": "{vlogic}", "tx": "0"}
+# block states: the series device's gate, or the core's rx_on (on: the core passes)
+STATE_LINES = {"on": {"gate": "{vdd}", "logic": "{vlogic}"}, "off": {"gate": "0", "logic": "0"}}
+# the stacks that conduct in each block state
+CONDUCTS = {"tx_series": {"tx_series": True}, "tx_shunt": {"tx_shunt": True},
+            "rx_core": {"rx_series": True, "rx_shunt": False}, "dc_block": {}}
 
 
 class ModelError(Exception):
     pass
 
 
-# THE NETLIST'S ARMS
-def arms_of(cells_text):
+# THE NETLIST'S BLOCKS
+def stack_of(cell, stack, top, bottom):
+    """The switch devices of one stack from top to bottom, each with the nodes it sits
+    between. The receive core's shunt is the device on ret, its series stack the others."""
+    devices = netlist.switch_devices(cell)
+    if stack == "rx_series":
+        devices = [d for d in devices if "ret" not in (d[1], d[3])]
+    elif stack == "rx_shunt":
+        devices = [d for d in devices if "ret" in (d[1], d[3])]
+    return [{"name": d[0], "drain": d[1], "gate": d[2], "source": d[3], "body": d[4],
+             "geometry": d[5], "width_um": d[6], "upper": upper, "lower": lower}
+            for d, upper, lower in netlist.chain(devices, top, bottom)]
+
+
+def blocks_of(cells_text):
+    """Each block's nodes, stacks, MIM capacitors and plain capacitors."""
     cells = netlist.subcircuits(cells_text)
     for name, ports in PORTS.items():
         if name not in cells:
             raise ModelError(f"the netlist holds no {name}")
         if cells[name][0] != ports:
             raise ModelError(f"{name}'s ports are {cells[name][0]}, the model knows {ports}")
-    core = netlist.switch_devices(cells["rx_core"])
-    stacks = {
-        "tx_series": (cells["tx_series_arm"], netlist.chain(
-            netlist.switch_devices(cells["tx_series_arm"]), "a", "b")),
-        "tx_shunt": (cells["tx_shunt_arm"], netlist.chain(
-            netlist.switch_devices(cells["tx_shunt_arm"]), "top", "ret")),
-        "rx_series": (cells["rx_core"], netlist.chain(
-            [d for d in core if "ret" not in (d[1], d[3])], "a", "b")),
-        "rx_shunt": (cells["rx_core"], netlist.chain(
-            [d for d in core if "ret" in (d[1], d[3])], "b", "ret")),
-    }
-    arms = {}
-    for key, (cell, chain) in stacks.items():
-        caps = netlist.capacitors(cell)
-        across = []
-        for _, upper, lower in chain:
-            across.append([c for c in caps if {c[1], c[2]} == {upper, lower}])
-        arms[key] = {"devices": [(d[0], d[5], d[6]) for d, _, _ in chain], "compensation": across,
-                     "return": [c for c in caps if {c[1], c[2]} == {"ret", "vss"}]}
-    blocks_caps = {
-        "block": [c for c in netlist.capacitors(cells["dc_block"]) if {c[1], c[2]} == {"p", "n"}],
-        "rx_block": [c for c in netlist.capacitors(cells["rx_core"]) if {c[1], c[2]} == {"b", "rx"}],
-    }
-    for key, found in blocks_caps.items():
-        if not found:
-            raise ModelError(f"no blocking capacitor found for {key}")
-    for key in ("tx_shunt", "rx_shunt"):
-        if not arms[key]["return"]:
-            raise ModelError(f"no return capacitor found in {key}")
-    return arms, blocks_caps
+    result = {}
+    for key, spec in BLOCKS.items():
+        cell = cells[spec["cell"]]
+        stacks = {name: stack_of(cell, name, *ends) for name, ends in spec["stacks"].items()}
+        nodes = []
+        for stack in stacks.values():
+            for device in stack:
+                for node in (device["upper"], device["lower"]):
+                    if node not in nodes:
+                        nodes.append(node)
+        nodes += [p for p in spec.get("pads", []) if p not in nodes]
+        result[key] = {"nodes": nodes, "stacks": stacks,
+                       "mims": [c for c in netlist.capacitors(cell)
+                                if {c[1], c[2]} <= set(nodes) | {GROUND}],
+                       "plain": netlist.plain_capacitors(cell)}
+    return result
+
+
+def layout_capacitances(device, plain):
+    """The layout's capacitance between the device's terminals, from the plain capacitors
+    that the netlist places across them: the extraction's in a drawn block, the stated
+    estimates beside a schematic's devices."""
+    pairs = {"c_ds": ("drain", "source"), "c_gd": ("gate", "drain"), "c_gs": ("gate", "source"),
+             "c_db": ("body", "drain"), "c_sb": ("body", "source")}
+    result = {}
+    for key, (one, other) in pairs.items():
+        ends = {device[one], device[other]}
+        result[key] = sum(c[3] for c in plain if {c[1], c[2]} == ends)
+    return result
 
 
 # FITTING
-def device_parameters(op):
+def device_parameters(op, layout):
+    """The seed design's terms of one device: BSIM4's overlap, intrinsic and junction
+    capacitances at its bias, with the layout's capacitance between the same terminals."""
     on, off = op["on"], op["off"]
-    c_b = eq.body_capacitance(off["capbs"], off["capbd"])
+
+    def gate(values):
+        return eq.gate_capacitance(values["cgso"] + abs(values["cgs"]) + layout["c_gs"],
+                                   values["cgdo"] + abs(values["cgd"]) + layout["c_gd"])
     return {
         "r_on": 1.0 / on["gds"],
-        "c_g_on": eq.gate_capacitance(on["cgso"] + abs(on["cgs"]), on["cgdo"] + abs(on["cgd"])),
-        "c_g": eq.gate_capacitance(off["cgso"] + abs(off["cgs"]), off["cgdo"] + abs(off["cgd"])),
-        "c_b": c_b,
-        "c_ds": abs(off["cds"]),
+        "c_g_on": gate(on),
+        "c_g": gate(off),
+        "c_b": eq.body_capacitance(off["capbs"] + layout["c_sb"], off["capbd"] + layout["c_db"]),
+        "c_ds": layout["c_ds"],
         "v_th": off["vth"],
         "v_th_on": on["vth"],
     }
@@ -95,159 +127,214 @@ def geometry_key(geometry):
     return geometry.replace("=", "").replace(" ", "_").replace(".", "p")
 
 
+def probe_node(key, node):
+    """The block run's name for one of its nodes: its own port, or inside the instance."""
+    spec = BLOCKS[key]
+    ports = PORTS[spec["cell"]]
+    return node if node in ports else f"{spec['instance']}.{node}"
+
+
+def block_run(work, header, cells_path, key, nodes, state, f0):
+    """Y at f0 among every node of the block, each a 50 ohm port held at mid."""
+    line = BLOCKS[key]["line"]
+    for field, value in STATE_LINES[state].items():
+        line = line.replace("{" + field + "}", value)
+    return blocks.arm_y(work, header, cells_path, f"{key}_{state}", line,
+                        [probe_node(key, n) for n in nodes], f0)
+
+
 def fit(work, header, cells_path, root, vdd, f0):
     text = open(cells_path).read()
-    arms, blocking = arms_of(text)
-    geometries = {}
-    for key, arm in arms.items():
-        for k, (_, geometry, _) in enumerate(arm["devices"]):
-            geometries[f"{key}_{k}"] = geometry
-    cap_geometries = {}
-    for found in [c for arm in arms.values() for group in arm["compensation"] for c in group] \
-            + [c for arm in arms.values() for c in arm["return"]] \
-            + [c for group in blocking.values() for c in group]:
-        cap_geometries[geometry_key(found[3])] = found[3]
+    found = blocks_of(text)
+
+    # each switch device and capacitor at its bias
+    geometries, cap_geometries = {}, {}
+    for key, block in found.items():
+        for stack, devices in block["stacks"].items():
+            for k, device in enumerate(devices):
+                geometries[f"{stack}_{k}"] = device["geometry"]
+        for mim in block["mims"]:
+            cap_geometries[geometry_key(mim[3])] = mim[3]
     ops, unit_caps = blocks.device_op(work, header, cells_path, geometries, cap_geometries)
 
-    def farads(group):
-        return sum(unit_caps[geometry_key(c[3])] * c[4] for c in group)
+    params = {"vdd": vdd, "f0": f0, "blocks": {}}
+    for key, block in found.items():
+        stacks = {}
+        for stack, devices in block["stacks"].items():
+            fitted = []
+            for k, device in enumerate(devices):
+                layout = layout_capacitances(device, block["plain"])
+                entry = device_parameters(ops[f"{stack}_{k}"], layout)
+                entry.update({field: device[field] for field in ("name", "width_um", "upper", "lower")})
+                entry["layout"] = layout
+                fitted.append(entry)
+            stacks[stack] = fitted
+        across = {frozenset((d["upper"], d["lower"])) for s in block["stacks"].values() for d in s}
+        capacitors = []
+        for mim in block["mims"]:
+            capacitors.append([mim[1], mim[2], unit_caps[geometry_key(mim[3])] * mim[4], "mim"])
+        for name, a, b, farads in block["plain"]:
+            if a in block["nodes"] and b in block["nodes"] and frozenset((a, b)) not in across:
+                capacitors.append([a, b, farads, "wiring"])
+        params["blocks"][key] = {"nodes": block["nodes"], "stacks": stacks,
+                                 "capacitors": capacitors}
+    params["wires"] = topology.wires(open(f"{root}/ip/mikstak.spice").read())
 
-    params = {"vdd": vdd, "f0": f0, "arms": {}}
-    for key, arm in arms.items():
-        devices = []
-        for k, (name, _, width) in enumerate(arm["devices"]):
-            device = device_parameters(ops[f"{key}_{k}"])
-            device["name"] = name
-            device["width_um"] = width
-            devices.append(device)
-        params["arms"][key] = {"devices": devices,
-                               "compensation": [farads(g) for g in arm["compensation"]],
-                               "return": farads(arm["return"])}
-    params["block"] = farads(blocking["block"])
-    params["rx_block"] = farads(blocking["rx_block"])
-    wires = netlist.wire_capacitors(open(f"{root}/ip/mikstak.spice").read(), "mikstak_switch",
-                                    ["tx_i", "ant_i"])
-    params["wires"] = wires
-
-    # each arm by AC, in each state
-    y = {}
-    for state, gate in GATE.items():
-        for arm in ("tx_series", "tx_shunt"):
-            body, ports = ARM_DECKS[arm]
-            y[f"{arm}_{state}"] = blocks.arm_y(work, header, cells_path, f"{arm}_{state}",
-                                               body.replace("{gate}", gate), ports, f0)
-    for state, logic in LOGIC.items():
-        body, ports = ARM_DECKS["rx_core"]
-        y[f"rx_core_{state}"] = blocks.arm_y(work, header, cells_path, f"rx_core_{state}",
-                                             body.replace("{logic}", logic), ports, f0)
-    body, ports = ARM_DECKS["dc_block"]
-    y["dc_block"] = blocks.arm_y(work, header, cells_path, "dc_block", body, ports, f0)
-    params["shunts"] = shunts_from_ac(params, y)
+    # every node of each block by AC, in each state
+    omega = 2 * math.pi * f0
+    runs = {}
+    for key, block in params["blocks"].items():
+        states = ["on"] if key == "dc_block" else ["on", "off"]
+        for state in states:
+            y = block_run(work, header, cells_path, key, block["nodes"], state, f0)
+            runs[f"{key}_{state}"] = y
+            loads = blocks.node_loads(y)
+            # the MIMs to ground are the model's own capacitors, so they leave the loads
+            for a, b, farads, kind in block["capacitors"]:
+                if kind == "mim" and GROUND in (a, b):
+                    node = a if b == GROUND else b
+                    loads[block["nodes"].index(node)] -= 1j * omega * farads
+            block.setdefault("loads", {})[state] = dict(zip(block["nodes"], loads))
+    params["residuals"] = residuals(params, runs)
     return params
 
 
-def arm_impedance(params, key, on):
-    omega = 2 * math.pi * params["f0"]
-    arm = params["arms"][key]
-    devices = [dict(d, c_g=d["c_g_on"] if on else d["c_g"]) for d in arm["devices"]]
-    return sum(eq.stack_impedances(omega, devices, on, arm["compensation"]))
+# THE CLOSED FORM, BLOCK BY BLOCK
+class ClosedForm:
+    """Places each block's closed-form elements and node loads into a network."""
+
+    def __init__(self, params):
+        self.params = params
+        self.omega = 2 * math.pi * params["f0"]
+
+    def place(self, net, key, state, names):
+        """names: {block node: network node}; the block's other nodes become key.node."""
+        block = self.params["blocks"][key]
+
+        def node(name):
+            if name == GROUND:
+                return "0"
+            return names.get(name, f"{names.get('prefix', key)}.{name}")
+        conducts = CONDUCTS[key]
+        for stack, devices in block["stacks"].items():
+            on = conducts[stack] == (state == "on")
+            compensation = self.compensation(block, devices)
+            for device, across in zip(devices, compensation):
+                z = eq.device_impedance(self.omega, device, on, across)
+                net.add_series(node(device["upper"]), node(device["lower"]), z)
+        stack_pairs = {frozenset((d["upper"], d["lower"]))
+                       for devices in block["stacks"].values() for d in devices}
+        for a, b, farads, kind in block["capacitors"]:
+            if kind == "mim" and frozenset((a, b)) in stack_pairs:
+                continue
+            net.add_series(node(a), node(b), eq.capacitor(self.omega, farads))
+        for name, load in block["loads"][state].items():
+            net.add_shunt(node(name), load)
+
+    @staticmethod
+    def compensation(block, devices):
+        return [sum(c[2] for c in block["capacitors"]
+                    if c[3] == "mim" and {c[0], c[1]} == {d["upper"], d["lower"]})
+                for d in devices]
+
+    # the topology's blocks
+    def check(self):
+        for block in self.params["blocks"].values():
+            for stack, devices in block["stacks"].items():
+                on = sum(eq.device_impedance(self.omega, d, True) for d in devices)
+                off = sum(eq.device_impedance(self.omega, d, False) for d in devices)
+                if abs(on) >= abs(off):
+                    raise topology.JoinError(
+                        f"{stack}: on {abs(on):.3g} ohm, off {abs(off):.3g} ohm; on and off "
+                        "look swapped")
+
+    def dc_block(self, net, pad, inner):
+        self.place(net, "dc_block", "on", {"p": pad, "n": inner})
+
+    def tx_series(self, net, a, b, on):
+        self.place(net, "tx_series", "on" if on else "off", {"a": a, "b": b})
+
+    def tx_shunt(self, net, top, on):
+        self.place(net, "tx_shunt", "on" if on else "off", {"top": top})
+
+    def core(self, net, name, a, pad, on):
+        self.place(net, "rx_core", "on" if on else "off", {"a": a, "rx": pad, "prefix": name})
 
 
-def shunt_arm_admittance(params, key, on):
-    omega = 2 * math.pi * params["f0"]
-    return 1.0 / (arm_impedance(params, key, on) + eq.capacitor(omega, params["arms"][key]["return"]))
+def block_matrix(params, key, state):
+    """The model's Y of one block alone, among its nodes."""
+    net = eq.Network()
+    nodes = params["blocks"][key]["nodes"]
+    ClosedForm(params).place(net, key, state, {n: n for n in nodes})
+    y = net.matrix()
+    index = [net.nodes.index(n) for n in nodes]
+    return y[np.ix_(index, index)]
 
 
-def shunts_from_ac(params, y):
-    """Each node's admittance to ground that the equations do not hold: the tubs' junctions
-    through the floated bodies, the gate resistors, wiring and, in the drawn core, the
-    extracted capacitance. From the Pi equivalent of each arm's AC, less its equations."""
-    pi = {key: blocks.pi_shunts(value) for key, value in y.items()}
-    shunts = {}
-    for state in GATE:
-        on = state == "on"
-        shunts[f"tx_series_{state}"] = (complex(pi[f"tx_series_{state}"][0]),
-                                        complex(pi[f"tx_series_{state}"][1]))
-        shunts[f"tx_shunt_{state}"] = complex(
-            y[f"tx_shunt_{state}"][0, 0] - shunt_arm_admittance(params, "tx_shunt", on))
-    for state in LOGIC:
-        shunt_on = state == "tx"
-        shunts[f"rx_core_{state}"] = (
-            complex(pi[f"rx_core_{state}"][0]),
-            complex(pi[f"rx_core_{state}"][1] - shunt_arm_admittance(params, "rx_shunt", shunt_on)),
-            complex(pi[f"rx_core_{state}"][2]))
-    shunts["dc_block"] = (complex(pi["dc_block"][0]), complex(pi["dc_block"][1]))
-    return shunts
+def residuals(params, runs):
+    """At each node of each block run: the simulated admittance with the other nodes held,
+    less the model's. The loads are the run's, so this is what the closed forms of the
+    elements at the node miss."""
+    result = {}
+    for name, y in runs.items():
+        key, state = name.rsplit("_", 1)
+        model = block_matrix(params, key, state)
+        nodes = params["blocks"][key]["nodes"]
+        result[name] = {n: complex(y[i, i] - model[i, i]) for i, n in enumerate(nodes)}
+    return result
 
 
 # THE SWITCH
-def network(params, transmit):
-    omega = 2 * math.pi * params["f0"]
-    s = params["shunts"]
-    tx_state = "on" if transmit else "off"
-    shunt_state = "off" if transmit else "on"
-    core = "tx" if transmit else "rx"
-    net = eq.Network()
-    for pad, inner in (("TX", "tx_i"), ("ANT", "ant_i")):
-        net.add_series(pad, inner, eq.capacitor(omega, params["block"]))
-        net.add_shunt(pad, s["dc_block"][0])
-        net.add_shunt(inner, s["dc_block"][1])
-        net.add_shunt(inner, 1j * omega * params["wires"][inner])
-    net.add_series("tx_i", "ant_i", arm_impedance(params, "tx_series", transmit))
-    net.add_shunt("tx_i", s[f"tx_series_{tx_state}"][0])
-    net.add_shunt("ant_i", s[f"tx_series_{tx_state}"][1])
-    net.add_shunt("tx_i", shunt_arm_admittance(params, "tx_shunt", not transmit)
-                  + s[f"tx_shunt_{shunt_state}"])
-    net.add_series("ant_i", "rx_i", arm_impedance(params, "rx_series", not transmit))
-    net.add_shunt("rx_i", shunt_arm_admittance(params, "rx_shunt", transmit))
-    net.add_series("rx_i", "RX", eq.capacitor(omega, params["rx_block"]))
-    net.add_shunt("ant_i", s[f"rx_core_{core}"][0])
-    net.add_shunt("rx_i", s[f"rx_core_{core}"][1])
-    net.add_shunt("RX", s[f"rx_core_{core}"][2])
-    return net
+# the off stacks in transmit, and where the SPDT places their blocks' nodes
+OFF_STACKS = (("tx_shunt", "tx_shunt"), ("rx_core", "rx_series"))
+SPDT_NAMES = {"tx_shunt": {"top": "tx_i"}, "rx_core": {"a": "ant_i", "rx": "RX", "prefix": "rx"}}
 
 
-PORT_NODES = ["TX", "ANT", "RX"]
+def spdt_node(key, node):
+    names = SPDT_NAMES[key]
+    return names.get(node, f"{names.get('prefix', key)}.{node}")
 
 
-def compression(params, net):
-    """Input power at TX where the first limit is met: an off stack's device swing
-    (RX series stack at ant_i, TX shunt stack at tx_i) or the on TX series device's
-    pinch-off. Returns (dBm, {limit: dBm})."""
-    omega = 2 * math.pi * params["f0"]
-    v = net.voltages(PORT_NODES, "TX")
+def off_stack_volts(params, volts):
+    """{stack: [node voltage]}, top first, from the SPDT's node voltages."""
+    result = {}
+    for key, stack in OFF_STACKS:
+        devices = params["blocks"][key]["stacks"][stack]
+        nodes = [devices[0]["upper"]] + [d["lower"] for d in devices]
+        result[stack] = [volts[spdt_node(key, n)] for n in nodes]
+    return result
+
+
+def compression(params, volts):
+    """TX input power (dBm) at which each limit is met, for node voltages per 1 V EMF at
+    TX: each off device's swing and the on TX series device's pinch-off. No limit is a
+    1 dB compression point; the least of them is the first limit."""
+    vdd = params["vdd"]
     limits = {}
-    s = params["shunts"]
-    terminal = {
-        # one device terminal's load to ground per um of width, from the series arms' AC
-        "rx_series": s["rx_core_tx"][0] / params["arms"]["rx_series"]["devices"][0]["width_um"],
-        "tx_shunt": s["tx_series_off"][0] / params["arms"]["tx_series"]["devices"][0]["width_um"],
-    }
-    for key, top in (("rx_series", "ant_i"), ("tx_shunt", "tx_i")):
-        arm = params["arms"][key]
-        devices = arm["devices"]
-        impedances = eq.stack_impedances(omega, devices, False, arm["compensation"])
-        inner = [2 * terminal[key] * devices[k]["width_um"] for k in range(len(devices) - 1)]
-        _, fraction = eq.stack_shares(impedances, inner)
-        swing = min(eq.off_device_swing_limit(d["v_th"], params["vdd"], V_JUNCTION) for d in devices)
-        limits[key] = eq.dbm_available(swing / fraction / abs(v[top]))
-    swing = abs(v["tx_i"] - v["ant_i"])
-    largest = min(eq.on_device_swing_limit(d["v_th_on"], params["vdd"])
-                  for d in params["arms"]["tx_series"]["devices"])
+    stacks = off_stack_volts(params, volts)
+    for key, stack in OFF_STACKS:
+        devices = params["blocks"][key]["stacks"][stack]
+        nodes = stacks[stack]
+        for k, device in enumerate(devices):
+            largest = eq.off_device_swing_limit(device["v_th"], vdd, V_JUNCTION)
+            limits[f"{stack}_{k + 1}"] = eq.dbm_available(largest / abs(nodes[k] - nodes[k + 1]))
+    swing = abs(volts["tx_i"] - volts["ant_i"])
+    largest = min(eq.on_device_swing_limit(d["v_th_on"], vdd)
+                  for d in params["blocks"]["tx_series"]["stacks"]["tx_series"])
     limits["tx_series_pinch_off"] = eq.dbm_available(largest / swing)
-    return min(limits.values()), limits
+    return limits
 
 
 def figures(params):
-    receive = network(params, transmit=False)
-    transmit = network(params, transmit=True)
-    rx_il = receive.loss_db(PORT_NODES, "ANT", "RX")
-    ip1db, limits = compression(params, transmit)
+    parts = ClosedForm(params)
+    wires = dict(params["wires"])
+    volts = topology.node_voltages(parts, "spdt", "tx", wires)
+    limits = compression(params, volts)
     return {
-        "tx_il_db": transmit.loss_db(PORT_NODES, "TX", "ANT"),
-        "rx_il_db": rx_il,
-        "iso_db": transmit.loss_db(PORT_NODES, "TX", "RX"),
-        "ip1db_dbm": ip1db,
-        "nf_db": rx_il,
+        "spdt": topology.figures(parts, "spdt", wires),
+        "sp3t": topology.figures(parts, "sp3t", wires, topology.ROUTE),
+        "shares": {stack: eq.stack_shares(nodes)[0]
+                   for stack, nodes in off_stack_volts(params, volts).items()},
         "limits_dbm": limits,
+        "first_limit_dbm": min(limits.values()),
     }

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import blocks, sizing  # noqa: E402
+from model import blocks, sizing, topology  # noqa: E402
+from model import equations as eq  # noqa: E402
 
 OPEN = 1e-9    # S: an off arm as a near-open
 
@@ -32,10 +33,10 @@ def resistor_arms(tx_ohms=10.0, core_ohms=20.0, shunt_ohms=5.0):
 
 # KNOWN ANSWERS
 def test_series_resistor_between_two_ports():
-    join = sizing.Join()
-    join.add_series("P1", "P2", 50.0)
-    s, _ = join.s(["P1", "P2"])
-    assert sizing.loss_db(s, 1, 0) == pytest.approx(20 * math.log10(1.5))
+    net = eq.Network()
+    net.add_series("P1", "P2", 50.0)
+    s = net.s(["P1", "P2"])
+    assert topology.loss_db(s, 1, 0) == pytest.approx(20 * math.log10(1.5))
     assert abs(s[0, 0]) == pytest.approx(1 / 3)
 
 
@@ -81,7 +82,7 @@ def test_swapped_states_fail():
 
 def test_unknown_state_fails():
     with pytest.raises(sizing.JoinError):
-        sizing.network(resistor_arms(), "spdt", "aux", wires={})
+        topology.network(sizing.BlockParts(resistor_arms()), "spdt", "aux", wires={})
 
 
 # MISSING AND GARBLED INPUT
@@ -98,11 +99,11 @@ def test_sp3t_without_route_fails():
 
 
 def test_wrong_shape_and_nan_fail():
-    join = sizing.Join()
-    with pytest.raises(sizing.JoinError):
-        join.add(np.eye(3), ["a", "b"])
-    with pytest.raises(sizing.JoinError):
-        join.add([[float("nan")]], ["a"])
+    net = eq.Network()
+    with pytest.raises(eq.NetworkError):
+        net.add(np.eye(3), ["a", "b"])
+    with pytest.raises(eq.NetworkError):
+        net.add([[float("nan")]], ["a"])
 
 
 def test_garbled_s_file_fails(tmp_path):
@@ -137,9 +138,9 @@ def test_device_geometry_of_todays_stack_device():
 
 
 def test_stack_shares():
-    shares, fraction = sizing.shares_of([1.0, 0.5, 0.0])
+    shares, fraction = eq.stack_shares([1.0, 0.5, 0.0])
     assert shares == pytest.approx([1.0, 1.0])
     assert fraction == pytest.approx(0.5)
-    shares, fraction = sizing.shares_of([1.0, 0.4, 0.0])
+    shares, fraction = eq.stack_shares([1.0, 0.4, 0.0])
     assert max(shares) == pytest.approx(1.2)
     assert fraction == pytest.approx(0.6)
