@@ -78,7 +78,7 @@ def figure(figures, name, where):
     return figures[name]
 
 
-def tables(found):
+def loss_table(found):
     lines = ["| corner | figure | model | bench | model - bench |", "|---|---|---|---|---|"]
     for corner, benches in found.items():
         for label, name, bench, bench_name in LOSSES:
@@ -86,8 +86,12 @@ def tables(found):
             value = figure(benches[bench], bench_name, f"{bench} at {corner}")
             lines.append(f"| {corner} | {label} (dB) | {model:.3f} | {value:.3f} ({bench}) "
                          f"| {model - value:+.3f} |")
-    lines += ["", "| corner | device | model | whole switch, AC | stress, 18 dBm |",
-              "|---|---|---|---|---|"]
+    return lines
+
+
+def share_table(found):
+    lines = ["| corner | device | model | whole switch, AC | stress, 18 dBm |",
+             "|---|---|---|---|---|"]
     for corner, benches in found.items():
         for short, label in STACKS.items():
             k = 1
@@ -101,7 +105,11 @@ def tables(found):
                 raise CompareError(f"stress at {corner} printed no share_{short}_1")
             if f"model_share_{short}_{k}" in benches["model"]:
                 raise CompareError(f"the model has more {label} devices than stress at {corner}")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def tables(found):
+    return "\n".join(loss_table(found) + [""] + share_table(found)) + "\n"
 
 
 def main(argv=None):

@@ -58,13 +58,27 @@ def make_run(folder, values, items, notes=(), commit=COMMIT):
     for corner in datasheet_table.CORNERS:
         model = folder / "spec" / "model" / corner
         model.mkdir(parents=True)
-        figures = {"model_tx_il_db": 0.7, "model_rx_il_db": 1.4, "sim_rx_il_db": 1.39,
-                   "rx_il_err_db": 0.01, "model_iso_db": 45.0, "model_ip1db_dbm": 29.0,
-                   "model_nf_db": 1.4}
+        figures = {"model_tx_il_db": 0.7, "sim_tx_il_db": 0.71, "model_rx_il_db": 1.4,
+                   "sim_rx_il_db": 1.39, "rx_il_err_db": 0.01, "model_iso_db": 45.0,
+                   "sim_iso_db": 45.2, "model_first_limit_dbm": 29.0, "model_nf_db": 1.4,
+                   "model_share_txsh_1": 1.0, "sim_share_txsh_1": 1.0,
+                   "model_share_rxs_1": 1.01, "sim_share_rxs_1": 1.012,
+                   "model_share_rxs_2": 0.99, "sim_share_rxs_2": 0.988,
+                   "model_sp3_tx_il_db": 1.1, "model_sp3_rx_il_db": 1.8,
+                   "model_sp3_aux_il_db": 1.81, "model_sp3_tx_rx_iso_db": 34.6,
+                   "model_sp3_tx_aux_iso_db": 34.6}
         (model / "model.json").write_text(json.dumps({"figures": figures}))
-    post = folder / "spec" / "sp_rx" / "tt"
-    post.mkdir(parents=True)
-    (post / "post.log").write_text("il_db = 1.36\nrl_ant_db = 10.2547\n")
+        (model / "command.log").write_text(
+            "".join(f"{name} = {value}\n" for name, value in figures.items()))
+        for bench, text in (("sp_tx", "il_db = 0.7\niso_db = 45.1\n"),
+                            ("stress", "share_txsh_1 = 1.0\nshare_rxs_1 = 1.012\n"
+                                       "share_rxs_2 = 0.988\n")):
+            post = folder / "spec" / bench / corner
+            post.mkdir(parents=True)
+            (post / "post.log").write_text(text)
+        post = folder / "spec" / "sp_rx" / corner
+        post.mkdir(parents=True)
+        (post / "post.log").write_text("il_db = 1.36\nrl_ant_db = 10.2547\n")
 
 
 ITEMS_SIGNOFF = [{"name": "rx_il", "status": "pass", "text": ""},
