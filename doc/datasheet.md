@@ -157,9 +157,10 @@ The RX core as drawn in Magic (`layout/rx_core.tcl`, `make layout-png`): two RX 
 
 The model (`model/`) holds each switch device as the seed design's RF-floated device ("A 900-MHz 30-dBm bulk CMOS transmit/receive switch using stacking architecture, high substrate isolation and RF floated body", section 2, equations 2 to 4): the on impedance is R_on beside C_G and C_B, the off impedance C_G and C_ds beside C_B, where C_G is the series of the gate overlaps and C_B the series of the drain and source junctions. At each corner the model bench fits:
 
-- R_on, C_G, C_B and C_ds of every switch device from an op of that device alone at its bias in the switch (source and drain at mid, body at VSS, gate at VDDH or VSS), and the compensation, return and blocking capacitors from an op of each capacitor,
-- each node's load to ground that the equations do not hold (the tubs' junctions through the floated bodies, the gate resistors, wiring and the extracted capacitance of the drawn core) from an AC run of each arm alone, as its Pi equivalent less the arm's equations.
+- R_on, C_G and C_B of every switch device from an op of that device alone at its bias in the switch (source and drain at mid, body at VSS, gate at VDDH or VSS), and the compensation, return and blocking capacitors from an op of each capacitor,
+- C_ds from the layout: the capacitance that the netlist places between each device's drain and source (the extraction's on the drawn RX core, 0.45 pF across each stack device and 0.16 pF across the shunt; the estimate stated beside each schematic TX device, 0.18 to 0.20 fF per um of width), with the netlist's gate and body wiring added to the seed's overlaps and junctions in the same way,
+- each node's physical load to ground (tub junctions through the floated bodies, the float and R_SD resistors, wiring) from an AC run of each block with every node a port, taken as the current into the node with every node of the block at one voltage, so that no element between two nodes lands in it.
 
-The arms and blocks are then joined as a network between three 50 ohm ports. The compression point is the available power at which the first of three limits is met: an off device of the RX series stack or of the TX shunt stack swings 2 (VDDH/2 + 0.3 V), which forward-biases a junction by 0.3 V, or 2 (V_th + VDDH/2), which turns its floated gate on; or the on TX series device swings 2 (VDDH/2 - V_th), at which its channel pinches off at the drain end. The off stacks' shares come from the same network. The noise figure of the passive switch equals its loss.
+Every device, compensation, return and blocking capacitor enters the network in its closed form, so a change of any arm's term moves the figures. The bench prints, at each node, what the block's AC run holds beyond the model (the residual), and it simulates the whole switch once in each state to print its own TX loss, RX loss, isolation and small-signal stack shares beside the model's. The first limit is the available power at which the first of three limits is met: an off device of the RX series stack or of the TX shunt stack swings 2 (VDDH/2 + 0.3 V), which forward-biases a junction by 0.3 V, or 2 (V_th + VDDH/2), which turns its floated gate on; or the on TX series device swings 2 (VDDH/2 - V_th), at which its channel pinches off at the drain end. It is not a 1 dB point, so it is named first_limit_dbm. The noise figure of the passive switch equals its loss. A second receive core joined at ANT behind its route (0.25 ohm, 50 fF) with its own 50 ohm pad gives the third throw's figures.
 
-The model agrees with the simulated ANT-to-RX loss of the whole switch with the extracted core within <!-- figure standin model_rx_il -->0.03078 dB at ss_hot<!-- /figure --> on the stand-in and <!-- figure signoff model_rx_il -->0.01578 dB at ss_hot<!-- /figure --> on the sign-off (model_rx_il, the worst corner). Its isolation is above the bench's (the tables above), because its C_ds is the device model's intrinsic one, near zero off, while the drawn device has about 0.4 pF of layout coupling across it. Its P1dB is the power at which the first limit is met, so it is conservative, where the stand-in's sweep does not compress by 1 dB up to 25 dBm at any corner.
+The model agrees with the simulated ANT-to-RX loss of the whole switch with the extracted core within <!-- figure standin model_rx_il -->0.03078 dB at ss_hot<!-- /figure --> on the stand-in and <!-- figure signoff model_rx_il -->0.01578 dB at ss_hot<!-- /figure --> on the sign-off (model_rx_il, the worst corner). Its isolation is a few tenths of a dB below the bench's, because its off devices hold 20 to 70 fF more than the block runs show (the printed residuals).

@@ -29,6 +29,20 @@ Two ripple targets of the plan are not met (review findings R2 and R8); the revi
 - **Ripple on the TX series device.** Its Vgs and Vbs ripple at 18 dBm exceed the plan's 2 % of the swing: 4.0 to 9.2 % and 17.4 to 24.5 % over the corners, with H2 from -61.3 dBc at ff_cold to -44.7 dBc at ss_cold (stand-in, CI run of 2026-12-23 07:38 UTC, schematic RX core). Cause: the body follows the swing only through the device's own junction and depletion capacitance and is pulled toward ground through its tub junction in series with the tub's junction to the substrate; the gate ripple comes through its capacitance to this lagging body. H2 tracks the ripple. A bootstrap capacitor large enough for 2 % (about 10 pF from body to source and drain) would load ANT in receive, so it was not tried.
 - **Ripple on the TX shifter's output.** 0.21 to 0.28 V at 18 dBm and 0.30 to 0.39 V at 21 dBm, against 0.2 V at 21 dBm (same run). About 2 pF from g_txs to VDDH (87 ohm at 915 MHz, about 3 ns more on the gate edge) should fix it; not tried yet.
 
+## Wire loads of the schematic TX side
+
+Until the TX core is drawn, the TX arms and the TX and ANT blocks carry wire loads scaled from the drawn RX core's capacitance-only extraction (commit 86f35da), as plain capacitors stated beside each device in `xschem/tx_series_arm.sch`, `xschem/tx_shunt_arm.sch` and `ip/mikstak.spice`:
+
+| load | drawn RX core | scaling | TX series (2.52 mm) | each TX shunt device (750 um) |
+|---|---|---|---|---|
+| finger metal across the device (C_ds) | 459 and 452 fF across each 2.496 mm stack device, 156 fF across the 765 um shunt | 0.18 fF/um (stack), 0.20 fF/um (shunt) | 0.454 pF | 0.150 pF |
+| gate wiring to drain and to source | 148 and 136 fF a stack device, 46 fF a side on the shunt | 0.058 fF/um a side | 0.146 pF a side | 0.044 pF a side |
+| pad-side plate of the blocking capacitor | 294 fF from the RX pad to VSS (20 MIMs of 30 x 30 um) | same array | 0.29 pF at TX and at ANT | |
+
+- **The TX side had none of the layout's loads (review G6).** Cause: only six top nets carried routing estimates, while the drawn core shows finger metal, gate wiring and a pad plate of the same order as the devices' own capacitance. Fix: the loads above. Their cost on the stand-in (`signoff sim signoff/standin.toml sp_tx sp_rx`, five corners, 2026-12-24 08:00 UTC, against the run of ac30ad4): TX loss 0.833 to 1.061 dB and RX loss 1.408 to 1.859 dB at ss_hot, isolation 30.71 to 30.88 dB; return loss at ANT 9.7 dB in transmit and 8.0 dB in receive. With the pad plates left out (07:59 UTC) RX loss is 1.726 dB and TX loss 0.852 dB at ss_hot, so the TX series device's off capacitance at ANT's node costs 0.32 dB of receive loss and the two plates 0.13 dB of receive and 0.21 dB of transmit loss. Dead time grows with the gate wiring, 61.1 to 70.0 ns at ss_hot (`deadtime`, tt and ss_hot, 08:01 to 08:05 UTC).
+
+RX loss keeps 0.14 dB to its limit at ss_hot, where the sizing had planned 0.6 dB. The receive path is poorly matched (return loss 8 dB, about 0.7 dB of the loss is mismatch), and the TX series device's width (2.52 mm, chosen for the SP3T's TX loss) now costs the receive throws through its off capacitance. The third throw is sized with these loads in place.
+
 ## Tub junctions and the stand-in
 
 - **The sign-off's tub junctions broke current balance.** Cause: the kit's combined models, which the sign-off simulates, give the pw2dn and ps2dn tub junctions `rs = {900*1e-12}`, and ngspice applies it per um^2 of the instance area, so a 2500 um^2 tub gets 3.6e-13 ohm. At that conductance ngspice cannot keep current balance on a floated tub or body: in the first cut tubs averaged 4.1 to 4.3 V under a 3.3 V supply, gates sat at 4.4 V behind 30 kohm, bodies pumped to 2 to 3 V, the junction forward bias read 0.71 V at 18 dBm, and runs were 15 to 57 times slower (review of the first cut, F1). The forward bias, listed as an open design fault at the first landing, was this simulator fault and not the circuit. Fix: the sign-off keeps the kit's models, and `signoff/standin.toml` differs only in the two junctions. `scripts/standin_junctions.py` copies the kit's own subcircuits as `standin_diode_pw2dn` and `standin_diode_ps2dn` with rs at the kit's ngspice-library value (900 ohm.um^2), and the Makefile renames the junctions in copies of the cell netlists. The copies are cells of their own, because signoff looks every subcircuit up among the cells and the kit, and a second definition of a kit name would be ignored.
@@ -261,6 +275,19 @@ With the schematic RX core (runs of 12:42 to 13:13 UTC) the figures were within 
 
 The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 15 uA at tt.
 
+The shifter's block bench now drives its input from a sky130_fd_sc_hd__buf_2 on VDDL, as the sequencer does, and loads q and qb with the TX arms' own gate networks (the series arm on q, the shunt's three gates on qb, their RF nodes at mid), in place of 0.5 pF loads. A sixth crossing, ss_cold_vddh_high (ss, VDDH 3.6 V, VDDL 1.62 V, -20 C), sets the shifter's weakest input against its strongest latch. Every block bench and sp_tx, sp_rx pass at all six crossings (`make crossings`'s benches, 2026-12-24 08:02 to 08:06 UTC). The shifter's figures (delay is the slower of q's edges and qb's rise; limits 20 ns, 20 ns, 40 to 250 ns, 60 ns and 1 uA):
+
+| corner | delay (ns) | edge (ns) | held-back qb fall (ns) | qb fall edge (ns) | static (uA) |
+|---|---|---|---|---|---|
+| ss_cold_rc_low | 12.43 | 15.11 | 100.0 | 37.0 | 0.094 |
+| ff_hot_rc_high | 8.48 | 11.91 | 113.4 | 55.6 | 0.489 |
+| ss_cold_vddh_high | 15.50 | 11.53 | 92.7 | 38.1 | 0.507 |
+| ss_cold | 13.34 | 12.23 | 122.6 | 40.7 | 0.274 |
+| ff_hot | 6.46 | 16.53 | 92.7 | 48.9 | 0.168 |
+| tt | 8.90 | 10.90 | 91.6 | 41.2 | 0.295 |
+
+- **The crossings simulated a stale core.** Cause: `benches/blocks/crossings.toml` still named `build/extracted/rx_core.own.spice` after the extraction moved to `build/extracted/c/`. Fix: it names the capacitance-only extraction, as the stand-in does.
+
 ## Benches and their bounds
 
 - **Operating point in the wrong state.** Cause: a failed operating point silently becomes a transient one, and the sequencer's latches then settle anywhere. Fix: every steady bench checks the arms, shunts and mid after `op` (`benches/include/state.ngs`) and stops with an error otherwise; the sequencer's transistor netlist gets nodesets from a gate-level Icarus snapshot (`scripts/nodeset_seq.py`).
@@ -274,6 +301,8 @@ The divider's 14.5 uA at ss_cold_rc_low is its highest; the architecture allows 
 - **The large-signal benches cannot finish under the sign-off's models.** Cause: the kit's tub junctions (above). At reltol 1e-5 harm and one mismatch sample each ran 30 minutes at tt without a figure (first cut, run not recorded). Fix: the benches are bounded by count (below), and the rows stay pending with a 'tool:' reason.
 - **The boost goals were never measured.** Cause: the goals named the benches' figures (boost_pd.mid_dip_v and the rest), but signoff runs no bench that no row names: CI's run of 2026-12-23 14:27 UTC printed "not run, as no row uses them: ron, boost_pd, boost_brownout, boost_hold", the stand-in's goals ended in ERROR with no figure, and the Makefile let the stand-in's exit 1 through, so CI was green, while the sign-off's pending reasons spoke of time-outs that no CI run had met. Fix: each figure is a stretch row of the project's own (five corners on the stand-in, tt on the sign-off, where none finishes), the goals bound the rows' figures (spec.boost_pd_mid_dip and the rest), and `make test` stops on a stand-in miss that is not on the pending list.
 - **Two runs of one bench share a folder.** Cause: `signoff sim` refused the second powerup corner ("another run is using build/signoff/standin.sim.powerup"). Fix: a second corner takes `--out`. A post script run outside make also failed for scipy: signoff sim needs `build/venv/bin` on PATH, as the Makefile sets it.
+- **The P1dB sweep had no step between 16 and 20 dBm.** Fix: 8 and 12 dBm, then 1 dB steps from 16 to 25 dBm, so 18 dBm is a step of its own (12 steps, 655.7 ns). At 18 dBm the gain has dropped 0.004 (ff_cold) to 0.025 dB (ss_cold) from the 8 dBm step, and 0.016 to 0.103 dB at 25 dBm (stand-in, 08:06 to 08:10 UTC).
+- **`make` ran its benches one after another.** Cause: a shell loop, 20 min 52 s on a clean clone (23.5 CPU minutes). Fix: each bench is a make target of its own (`sim-BENCH`), run side by side with one ngspice thread in its own folder, so `make` waits for its slowest bench.
 - **Bench limits in minutes made the verdict depend on the machine's load (review G7).** Fix: the counts below.
 
 Every transient bench bounds its work by counts of accepted time points (`benches/include/bound.ngs`, which each deck sources after setting its counts). After a tenth of the stand-in's most points over the five corners, a run must have reached half the least simulated time that the stand-in reached there, or it stops with `error: BENCH: N time points reached only T s` and exits 1. It may then take twice the stand-in's points in all. A deck with several runs bounds each (p1db's two networks, stress at 18 and 21 dBm, power's two states). The minutes in `signoff/benches.toml` only back the counts up, at three times the stand-in's slowest run. power keeps none, because it finishes under the sign-off's models in about five and a half minutes at tt.
@@ -282,7 +311,7 @@ In ngspice 45 batch mode, `stop after N` pauses at the Nth stored point, the one
 
 | bench | most points (corner) | first check | reached there (corner) | cap | minutes (slowest stand-in run) |
 |---|---|---|---|---|---|
-| p1db | 34524 (ss_hot, network 0) | 3452 | 63.34 ns (ss_cold, network 1) | 69048 | 6 (100 s) |
+| p1db | 40645 (ss_cold, network 1) | 4064 | 73.53 ns (ff_hot, network 1) | 81290 | 6 (100 s) |
 | harm | 40015 (all) | 4001 | 39.86 ns (ss_cold) | 80030 | 3 (44 s) |
 | stress | 23293 (ss_hot, 21 dBm) | 2329 | 39.94 ns (ss_hot, 21 dBm) | 46586 | 4 (68 s) |
 | deadtime | 98315 (ff_cold) | 9831 | 4.140 us (ff_hot) | 196630 | 5 (100 s) |
@@ -294,7 +323,7 @@ In ngspice 45 batch mode, `stop after N` pauses at the Nth stored point, the one
 | boost_brownout | 176894 (ss_cold) | 17689 | 1.704 us (ff_cold) | 353788 | 11 (201 s) |
 | boost_hold | 18417 (ss_cold, ff_cold) | 1841 | 1.259 us (ss_cold) | 36834 | 2 (21 s) |
 
-The counts come from stand-in runs of the three-device core at the five corners (`signoff sim signoff/standin.toml BENCH --corner C`, 2026-12-24 02:49 to 03:59 UTC). Bounded and unbounded, all 55 bench-corner pairs gave the same figures to the last printed digit. The redrawn two-device core stays inside every bound (for example p1db 33200 points at ss_hot, deadtime 98233 at tt, settle 110945 at tt, in the stand-in's run of 04:05 UTC).
+p1db's counts come from the twelve-step sweep (`signoff sim signoff/standin.toml p1db`, five corners, 2026-12-24 08:06 to 08:10 UTC, 77 s at the slowest corner). The other counts come from stand-in runs of the three-device core at the five corners (`signoff sim signoff/standin.toml BENCH --corner C`, 2026-12-24 02:49 to 03:59 UTC). Bounded and unbounded, all 55 bench-corner pairs gave the same figures to the last printed digit. The redrawn two-device core stays inside every bound (for example p1db 33200 points at ss_hot, deadtime 98233 at tt, settle 110945 at tt, in the stand-in's run of 04:05 UTC).
 
 Under the kit's tub junctions at tt each bench stops at its first check (`signoff sim signoff/mikstak.toml BENCH --corner tt`, 2026-12-24 03:24 to 03:41 UTC):
 
@@ -313,7 +342,7 @@ Under the kit's tub junctions at tt each bench stops at its first check (`signof
 
 - **The first check came too late for the longest benches.** Cause: under the kit's junctions a point costs 8 to 20 ms, so the four longest benches took 2 to 6 minutes to reach a check placed at a tenth of their points. Fix: powerup and settle, which run at five corners, check once more at 5000 points (`bound_early` in `bound.ngs`), against half of the 0.48 us that the stand-in reaches there at every corner (its records of the 2026-12-24 04:51 UTC run). Under the kit's junctions they now stop there within about a minute, settle at 0.190 us and powerup at 0.147 us (`signoff sim signoff/mikstak.toml`, tt, 06:25 UTC). A check at 2000 points does not serve, because both configurations reach about 0.18 us there before the kit's junctions slow the step; at 5000 points the boost benches still reach 0.242 us against 0.240 us asked, so they keep the single check (they run at tt alone in the sign-off). With the stand-in the early check leaves rx_settle at tt unchanged (540.009 ns).
 
-The block benches of the crossings (`benches/blocks/crossings.toml`, outside CI) are bounded the same way, sized on its five corners (2026-12-24 05:21 to 05:30 UTC): level_shifter 2092 points, 1.513 us reached at the first check; level_shifter_bias 2098 and 1.502 us; mid_divider 1556 and 9.92 us; supply_good 2607 and 3.76 us. Bounded and unbounded they print the same figures at all five corners (05:30 to 05:34 UTC). `benches/blocks/seq_spice.sp` and `seq_cosim.sp`, which no configuration runs, are not bounded.
+The block benches of the crossings (`benches/blocks/crossings.toml`, outside CI) are bounded the same way, sized on its five corners (2026-12-24 05:21 to 05:30 UTC): level_shifter 2092 points, 1.513 us reached at the first check (2086 points and 1.517 us with its new drive and loads at the six crossings, 08:03 UTC); level_shifter_bias 2098 and 1.502 us; mid_divider 1556 and 9.92 us; supply_good 2607 and 3.76 us. Bounded and unbounded they print the same figures at all five corners (05:30 to 05:34 UTC). `benches/blocks/seq_spice.sp` and `seq_cosim.sp`, which no configuration runs, are not bounded.
 
 `.ci/run` on a clean clone with an empty HOME took 36 min 32 s with the stand-in's and the sign-off's runs side by side on four cores each (commit f23adcd, 2026-12-24 05:18 UTC; the stand-in's boost benches ran last on four cores while the other four idled), 29 min 06 s with each run free to use every core (e131bee, 05:55 UTC), and 23 min 43 s with the early check for powerup and settle (146726c, 06:27 to 06:51 UTC, 163 core-minutes), each ending rc 0 with rx_core SIGNOFF PASS, the stand-in SIGNOFF OPEN on the third throw's rows alone and the sign-off SIGNOFF OPEN.
 
@@ -342,7 +371,14 @@ This section is being rewritten with the sequencer's power (review finding G5).
 
 ## The model
 
-The model bench (`python3 -m model`) fits the seed design's RF-floated device at each corner from an op of each switch device alone, and each node's remaining load to ground from an AC run of each arm alone, then joins the arms between three 50 ohm ports (`doc/datasheet.md` gives the equations and the figures at every corner). Its ANT-to-RX loss is within 0.025 dB of the whole switch's with the extracted core at the five corners on the stand-in (`signoff sim signoff/standin.toml model`, 2026-12-23 20:27 to 20:31 UTC: 0.0130 dB at tt, worst 0.0233 dB at ss_hot) and 0.0136 dB at tt on the sign-off. What failed on the way:
+The model bench (`python3 -m model`) holds each device by the seed design's equations 2 to 4 with C_ds the layout's drain-to-source capacitance: the extraction's on the drawn RX core (459, 452 and 156 fF) and the estimate stated beside each schematic TX device (454 and 150 fF). Each node's load comes from a block run that probes every node, as the current to ground with all nodes at one voltage, so it holds only floats, tubs, R_SD and wiring. Every device and capacitor of the arms is closed form. The bench simulates the whole switch in each state for its own reference, and a second receive core at ANT gives the SP3T's figures.
 
-- **The model's P1dB was 21.5 dBm at tt** against the stand-in's sweep, which does not compress by 26 dBm. The first limit for the on TX series device was its saturation current at Vgs = VDDH/2 (73 mA at tt). Its gate is floated, so it rides the mean of drain and source, and the channel pinches off at the drain end only when half the swing takes the gate-drain voltage below threshold. The limit is now 2 (VDDH/2 - V_th) of drain-source swing, 32.1 dBm at tt, and the first limit met at tt is the RX series stack's junction swing, 29.0 dBm.
-- **The model's isolation is 3 dB optimistic** (45.7 against 42.6 dB at tt). The seed's off device has no gate-to-body capacitance and no load on the stack's inner nodes, and the node loads fitted from AC sit only at the arms' ends. Isolation is not a row the model answers for; we report it beside the bench's.
+- **Isolation 3 dB above the bench's (review G2).** Cause: C_ds was BSIM4's intrinsic `cds`, about -4e-23 F off, while the drawn device has 0.4 to 0.46 pF of finger metal across it. The older notes blamed the inner-node loads, which was wrong. With C_ds set to zero on the netlists of commit f53d245 the model gives 39.18 dB isolation, 0.789 dB TX loss and 1.204 dB RX loss at tt, and with the layout's C_ds 34.25, 0.903 and 1.543 dB, against the benches' 34.47, 0.901 and 1.512 dB (`signoff sim signoff/standin.toml model`, 5 corners, 2026-12-24 08:10 UTC, beside `sp_tx sp_rx stress`, 08:04 to 08:06 UTC). Fix: C_ds from the netlist's capacitance between each device's drain and source.
+- **The shunt arms' equations cancelled (review G3).** Cause: each shunt's fitted admittance was subtracted from its AC run as a node load and added back, so ten times every RX shunt term moved no figure. Fix: node loads are each node's current to ground with all the block's nodes at one voltage, and the arms stay closed form. `tests/test_model.py::test_a_shunt_term_moves_the_isolation`: ten times the RX shunt's R_on drops the isolation by about 14 dB.
+- **The model's shares named the wrong device (review G4).** Cause: each inner node got the core's port load twice, which gave RX stack shares of 1.425, 0.953 and 0.624 at tt. Fix: inner nodes take their own loads from the run that probes them (for example 80 fF and 0.10 mS at each TX shunt inner node and 164 fF at xseries_n1). The shares now agree with stress within 0.002 at every corner (the datasheet's table), and the compression figure is named `model_first_limit_dbm`, as it is not a 1 dB point: the RX series device at the ANT end, 28.59 dBm at tt and 28.05 dBm at ss_hot.
+- **The model missed its row after the TX side's wire loads (0.40 dB at tt).** Cause: the schematic's new Cds estimates were plain capacitors that the model did not read. Fix: C_ds and the gate and body wiring are read from the netlist's plain capacitors. The sizing study's own join check failed the same way (0.207 dB, without the pads' plates) and is back within 0.005 dB at tt, as both take the top's wiring from one function.
+- **The model's P1dB was 21.5 dBm at tt** against the stand-in's sweep, which does not compress by 26 dBm. The first limit for the on TX series device was its saturation current at Vgs = VDDH/2 (73 mA at tt). Its gate is floated, so it rides the mean of drain and source, and the channel pinches off at the drain end only when half the swing takes the gate-drain voltage below threshold. Fix: the limit is 2 (VDDH/2 - V_th) of drain-source swing.
+
+The model's isolation is 0.08 to 0.36 dB below the bench's and its TX loss within 0.011 dB at every corner. The residuals at tt give the reason: the off devices hold about 48 fF more across the TX series device and 20 to 70 fF more at the off stacks' nodes than the block runs show. On the on devices the closed form's R_on (from the op's gds) is about 4 % under the AC value, which costs under 0.01 dB.
+
+The SP3T joined from today's blocks misses its rows, as review S1 expected: TX 1.256 dB, RX 1.945 dB and AUX 1.965 dB at tt, 1.448, 2.339 and 2.359 dB at ss_hot, isolation 34.61 and 30.90 dB (the model bench, stand-in, 08:10 UTC). The block-Y join of the same netlist (`make sizing`'s study, tt) gives 1.247, 1.908 and 1.928 dB. The third throw must be sized anew with the TX side's wire loads in place.
