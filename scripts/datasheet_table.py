@@ -162,7 +162,11 @@ class Run:
         return (max(found) if "max" in row else min(found)), corner
 
     def bench_figure(self, bench, figure, corner):
-        path = self.folder / "spec" / bench / corner / "post.log"
+        # a deck bench prints through its post script, a command bench itself
+        folder = self.folder / "spec" / bench / corner
+        path = folder / "post.log"
+        if not path.exists() and (folder / "command.log").exists():
+            path = folder / "command.log"
         try:
             lines = path.read_text().splitlines()
         except OSError as error:

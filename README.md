@@ -85,8 +85,8 @@ Each key figure is the worst over the corners in the runs that the table of resu
 
 | cell | devices and sizes | key figure |
 |---|---|---|
-| `tx_series_arm` | one nfet_g5v0d10v5, W 2.52 mm (336 fingers of 7.5 um), L 0.5 um, in its own deep n-well, gate, body and well floated through 30 kohm of res_high_po | TX loss <!-- figure signoff tx_il -->0.7733 dB at ss_hot<!-- /figure --> |
-| `tx_shunt_arm` | three nfet_g5v0d10v5 of 750 um (96 fingers), each in its own deep n-well, Ccomp 12.3 and 6.7 um MIM squares across the first two, a return capacitor of 40 MIM units (72 pF) with 0.55 kohm to mid | stack share <!-- figure standin stack_share -->1.106 at ff_cold<!-- /figure --> (stand-in) |
+| `tx_series_arm` | one nfet_g5v0d10v5, W 2.52 mm (336 fingers of 7.5 um), L 0.5 um, in its own deep n-well, gate, body and well floated through 30 kohm of res_high_po; finger-metal (0.454 pF) and gate-wiring (0.146 pF a side) loads estimated from the drawn RX core | TX loss <!-- figure signoff tx_il -->0.7733 dB at ss_hot<!-- /figure --> |
+| `tx_shunt_arm` | three nfet_g5v0d10v5 of 750 um (96 fingers), each in its own deep n-well, Ccomp 12.3 and 6.7 um MIM squares across the first two, a return capacitor of 40 MIM units (72 pF) with 0.55 kohm to mid; 0.150 pF of estimated finger metal across each device | stack share <!-- figure standin stack_share -->1.106 at ff_cold<!-- /figure --> (stand-in) |
 | `rx_series_arm` | two nfet_g5v0d10v5 of 2.496 mm (312 fingers of 8 um), each in its own deep n-well, one 8 um Ccomp across the ANT-side device, 30 kohm floats, R_SD on the inner node | RX loss <!-- figure signoff rx_il -->1.407 dB at ss_hot<!-- /figure --> |
 | `rx_shunt_arm` | one nfet_g5v0d10v5 of 0.765 mm (102 fingers of 7.5 um) in its own deep n-well, 61 kohm floats, a return capacitor of 40 MIM units (72 pF) | isolation <!-- figure signoff tx_rx_iso -->30.65 dB at ss_hot<!-- /figure --> |
 | `dc_block` | 20 MIM units of 30 x 30 um (36 pF), about 4 kohm of res_high_po from the inner plate to mid | RX settling <!-- figure standin rx_settle -->714.7 ns at ss_hot<!-- /figure --> (stand-in) |
@@ -115,7 +115,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make        # Python environment, netlists, the RX core's layout and extraction, the sequencer,
-            # then each bench at tt on the stand-in
+            # then each bench at tt on the stand-in, side by side on every core
 make test   # the post-script tests, the RX core's own run (DRC, LVS, extraction with wire
             # resistance), the stand-in's run and the whole sign-off, side by side (what CI runs)
 ```

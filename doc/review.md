@@ -33,11 +33,11 @@ Sign-off: `signoff run signoff/mikstak.toml`, commit ac30ad4, 2026-12-24 04:51 t
 | L5 stack matching | layout: identical units in one orientation, tap strips on both sides of every tub; the redrawn stack has two units with one Ccomp across the ANT-side device | three-device drawing: shares 0.979, 1.004, 1.017 at tt (stand-in, 2026-12-23 12:15 to 12:52 UTC); redrawn two-device stack, per-device shares at 18 dBm <!-- figure standin stress.share_rxs_1 tt -->1.012 at tt<!-- /figure --> and <!-- figure standin stress.share_rxs_2 tt -->0.9884 at tt<!-- /figure --> | met |
 | L6 planted layout fault | `tests/faults/rwell_via_left_out.patch`, a [[fault]] of `signoff/rx_core.toml` | LVS fails with Rwell's lower end cut from VDDH | caught |
 | G1 narrow RF metal hidden by capacitance-only extraction | `make extract-rc` (each branch's resistance, sp_rx and sp_tx with both extractions at tt and ss_hot); row rx_path_r in `signoff/rx_core.toml`, extracted with wire resistance | before the redraw, with resistance: RX loss 1.364 to 1.963 dB at tt, isolation 42.56 to 28.58 dB; after: RX loss 1.092 to 1.130 dB at tt and 1.412 to 1.451 dB at ss_hot, isolation 34.31 to 33.70 dB and 30.70 to 30.34 dB; series path wiring 0.48 ohm (`make extract-rc` and its before runs, 2026-12-24 03:39 to 03:48 UTC, `doc/design-notes.md`); rx_path_r <!-- figure core rx_path_r -->9.468 ohm at ss_hot<!-- /figure --> (limit 14.5 ohm) | met; the stack's row buses (about 0.075 ohm a device) miss the plan's 0.05 ohm |
-| G2 the model's C_ds is zero | model bench beside sp_tx | the datasheet's model tables set the model's isolation beside sp_tx's at every corner | open: closed with the model's rework |
-| G3 the shunt arms' equations cancel out | a test that a shunt term moves the model's isolation | not written yet | open: closed with the model's rework |
-| G4 the model's compression names the wrong device | model bench: shares beside stress's | not run yet | open: closed with the model's rework |
+| G2 the model's C_ds is zero | model bench: C_ds from the netlist's capacitance across each device (extraction on the RX core, stated estimates on the TX side), its TX loss and isolation beside its own whole-switch run and sp_tx at every corner | isolation <!-- figure standin model.model_iso_db ss_hot --><!-- /figure --> against <!-- figure standin model.sim_iso_db ss_hot --><!-- /figure -->, TX loss <!-- figure standin model.model_tx_il_db ss_hot --><!-- /figure --> against <!-- figure standin model.sim_tx_il_db ss_hot --><!-- /figure --> (the datasheet's model tables give every corner); with C_ds at zero the model gives 39.18 dB against the bench's 34.47 dB at tt (`signoff sim signoff/standin.toml model`, 2026-12-24 08:10 UTC) | fixed |
+| G3 the shunt arms' equations cancel out | `tests/test_model.py::test_a_shunt_term_moves_the_isolation`; the model bench prints each node's residual at every corner | ten times the RX shunt's R_on drops the model's isolation by about 14 dB | fixed |
+| G4 the model's compression names the wrong device | model bench: each inner node's load from a run that probes it, shares beside its own whole-switch AC run; the datasheet's share table beside stress's; the figure named model_first_limit_dbm | RX series share at the ANT end: model <!-- figure standin model.model_share_rxs_1 tt --><!-- /figure -->, stress <!-- figure standin stress.share_rxs_1 tt --><!-- /figure -->; first limit <!-- figure standin model.model_first_limit_dbm ss_hot --><!-- /figure --> | fixed |
 | G5 the sequencer's power read low | power bench beside the routed design's report_power | power_tx <!-- figure signoff power_tx -->53.48 uW at tt<!-- /figure --> in the sign-off (sequencer as kit transistors, no junction areas); report_power not run yet | open: closed with the sequencer's power rework |
-| G6 schematic wire loads missing on the TX side | sp_tx, deadtime on the schematic TX side | not run yet; the sizing study's `_loaded` rows show what they cost the SP3T (`doc/design-notes.md`) | open: closed with the model's rework, then by the drawn TX core |
+| G6 schematic wire loads missing on the TX side | finger metal, gate wiring and pad plates scaled from the drawn core onto the TX arms and blocks (`doc/design-notes.md`, "Wire loads of the schematic TX side"); sp_tx, sp_rx, deadtime | TX loss <!-- figure standin tx_il --><!-- /figure -->, RX loss <!-- figure standin rx_il --><!-- /figure -->, dead time <!-- figure standin dead_time --><!-- /figure --> (before: 0.833 dB, 1.408 dB and 61.1 ns at ss_hot, run of ac30ad4) | fixed in the schematic; the drawn TX core replaces the estimates |
 | G7 bench limits in minutes | every transient bench bounded by counts (`benches/include/bound.ngs`); the sign-off's 'tool:' reasons | under the kit's junctions every large-signal and switching bench stops at a progress check, powerup and settle at 5000 points within about a minute (`doc/design-notes.md`, "Benches bounded by count"); `.ci/run` on a clean clone of 146726c with an empty HOME took 23 min 43 s, 2026-12-24 06:27 to 06:51 UTC | met |
 | G8 the documents quote different runs | `make datasheet` writes the README's table of results, the datasheet's tables and this table's row figures from the runs of one `make test`, named by the records that the runs leave in their folders (`tests/test_datasheet_table.py`) | one run named above | fixed |
 | G9 the RX path poorly matched | sp_rx return losses | <!-- figure standin sp_rx.rl_ant_db tt -->10.25 dB at tt<!-- /figure --> at ANT and <!-- figure standin sp_rx.rl_rx_db tt -->10.2 dB at tt<!-- /figure --> at RX; <!-- figure standin sp_rx.rl_ant_db ss_hot -->10.31 dB at ss_hot<!-- /figure --> and <!-- figure standin sp_rx.rl_rx_db ss_hot -->10.23 dB at ss_hot<!-- /figure --> | reported; the receive core's sizing used it |
