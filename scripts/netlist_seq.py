@@ -42,9 +42,16 @@ class Netlist:
     declarations: list = field(default_factory=list)  # (verilog name, width, left, right)
     aliases: list = field(default_factory=list)  # (verilog reference, bit)
     hidden: list = field(default_factory=list)  # bits with made-up names
+    cells: dict = field(default_factory=dict)  # kit cell -> its definition, for the copies
 
 
-def read_pin_orders(path):
+@dataclass
+class Cell:
+    pins: list
+    body: list  # device lines, continuations joined
+
+
+def read_library(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -55,20 +62,102 @@ def read_pin_orders(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    orders = {}
+    cells, current = {}, None
     for line in lines:
         words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt":
+        if not words or words[0].startswith("*"):
             continue
-        pins = []
-        for word in words[2:]:
-            if word.lower() == "params:" or "=" in word:
-                break
-            pins.append(word)
-        orders[words[1]] = pins
-    if not orders:
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            pins = []
+            for word in words[2:]:
+                if word.lower() == "params:" or "=" in word:
+                    break
+                pins.append(word)
+            current = cells[words[1]] = Cell(pins, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.body.append(" ".join(words))
+    if not cells:
         raise NetlistError(f"no .subckt in the cell library {path}")
-    return orders
+    return cells
+
+
+def read_pin_orders(path):
+    return {name: cell.pins for name, cell in read_library(path).items()}
+
+
+# KIT CELL COPIES WITH JUNCTIONS
+# The kit's cell netlists give no junction areas, and ngspice then takes them as zero. The
+# netlist uses copies of the cells under names of its own (a subckt defined twice keeps its
+# first definition in ngspice, and the benches include the kit's library too).
+KIT_PREFIX = "sky130_fd_sc_hd__"
+COPY_PREFIX = "seq_sc_hd__"
+MOSFETS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+           "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt"}
+JUNCTIONS = ("ad", "as", "pd", "ps")
+EXTENSION = 0.29  # um of diffusion beyond the gate on each side of a finger
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*\Z")
+
+
+def spice_number(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def junctions(width, fingers):
+    # The kit's formula, from its xschem MOSFET symbols (libs.tech/xschem/sky130_fd_pr), with W
+    # and the results in the units of its .option scale=1u (um, um^2). Of nf fingers' nf + 1
+    # diffusion strips, the drain takes int((nf+1)/2) and the source int((nf+2)/2):
+    #   ad = int((nf+1)/2) * W/nf * 0.29    pd = 2 * int((nf+1)/2) * (W/nf + 0.29)
+    #   as = int((nf+2)/2) * W/nf * 0.29    ps = 2 * int((nf+2)/2) * (W/nf + 0.29)
+    finger = width / fingers
+    drain, source = (fingers + 1) // 2, (fingers + 2) // 2
+    return {"ad": drain * finger * EXTENSION, "as": source * finger * EXTENSION,
+            "pd": 2 * drain * (finger + EXTENSION), "ps": 2 * source * (finger + EXTENSION)}
+
+
+def copy_name(cell):
+    if not cell.startswith(KIT_PREFIX):
+        raise NetlistError(f"cell {cell} is not a {KIT_PREFIX} cell")
+    return COPY_PREFIX + cell[len(KIT_PREFIX):]
+
+
+def device_with_junctions(line, cell):
+    words = line.split()
+    if words[0][0].lower() != "x" or len(words) < 6:
+        raise NetlistError(f"{cell}: '{line}' is not a four-terminal device")
+    model = words[5]
+    if model not in MOSFETS:
+        raise NetlistError(f"{cell}: device {words[0]} ({model}) has no junction formula")
+    params = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals or not value:
+            raise NetlistError(f"{cell}: device {words[0]} has a garbled parameter '{word}'")
+        params[key.lower()] = value
+    if "w" not in params:
+        raise NetlistError(f"{cell}: device {words[0]} has no width")
+    fingers = spice_number(params.get("nf", "1"))
+    if fingers < 1 or fingers != int(fingers):
+        raise NetlistError(f"{cell}: device {words[0]} has nf = {params['nf']}")
+    # the kit writes W scaled (w=420000u is 0.42 um)
+    areas = junctions(spice_number(params["w"]), int(fingers))
+    added = [f"{key}={areas[key]:.6g}" for key in JUNCTIONS if key not in params]
+    return " ".join(words + added)
+
+
+def cell_copy(cell, definition):
+    lines = [" ".join([".subckt", copy_name(cell)] + definition.pins)]
+    for line in definition.body:
+        lines.append(device_with_junctions(line, cell))
+    lines.append(".ends")
+    return lines
 
 
 def flag(value):
@@ -284,15 +373,18 @@ def shown(path):
 def spice_text(netlist, source):
     lines = [
         f"* generated by scripts/netlist_seq.py from {shown(source)}; edit the RTL, not this file",
-        "* kit cells by name: include sky130_fd_sc_hd.spice before this file",
+        f"* the kit's cells as {COPY_PREFIX}* copies, with junction areas by the kit's formula",
         ".subckt " + " ".join([netlist.name] + [p[0] for p in netlist.ports] + list(RAILS)),
     ]
     for instance in netlist.instances:
-        lines.append(" ".join([instance.name] + instance.nets + [instance.cell]))
+        lines.append(" ".join([instance.name] + instance.nets + [copy_name(instance.cell)]))
     for port, net in netlist.shorts:
         lines.append(f"* {port} is the same node as {net}")
         lines.append(f"vshort_{port} {port} {net} 0")
     lines.append(".ends")
+    for cell in sorted(netlist.cells):
+        lines.append("")
+        lines.extend(cell_copy(cell, netlist.cells[cell]))
     return "\n".join(lines) + "\n"
 
 
@@ -312,9 +404,11 @@ def default_library():
 
 
 def load(json_path, library=None, top=None):
-    orders = read_pin_orders(library or default_library())
+    cells = read_library(library or default_library())
     name, module, modules = load_module(json_path, top)
-    return build(name, module, modules, orders)
+    netlist = build(name, module, modules, {n: c.pins for n, c in cells.items()})
+    netlist.cells = {i.cell: cells[i.cell] for i in netlist.instances}
+    return netlist
 
 
 def main(argv=None):
