@@ -6,6 +6,7 @@ Mikstak supply power in transmit and receive, sequencer clocked at 32 MHz
 xdut tx rx ant txen pd clk vddh vddl 0 mikstak
 vvddh vddh 0 {vdd}
 vvddl vddl 0 {vlogic}
+* 32 MHz: the post averages whole periods of 31.25 ns, so a new period goes there too
 vclk clk_drive 0 pulse(0 {vlogic} 7n 1n 1n 14.625n 31.25n)
 rclk clk_drive clk 50
 vtxen txen_drive 0 {txen*vlogic}

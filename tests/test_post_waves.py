@@ -129,7 +129,7 @@ SCRIPTS = {
                   "--length", "8"],
     "stack.py": ["run.txt"],
     "deadtime.py": ["run.txt"],
-    "power.py": ["--figure", "p_uw", "run.txt", "--t-from", "0"],
+    "power.py": ["--figure", "p_uw", "run.txt", "--t-from", "0", "--period", "1", "--periods", "1"],
 }
 
 
