@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 SEQ_BUILD := build/seq
 SEQ_SCRIPTS := scripts/netlist_seq.py
 SEQ_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SEQ_OUTPUTS := $(addprefix $(SEQ_BUILD)/,seq_bbm.v seq_bbm.spice nodeset.spice)
+SEQ_OUTPUTS := $(addprefix $(SEQ_BUILD)/,seq_bbm.v seq_bbm.spice nodeset.spice probe/snapshot.txt)
 
 .PHONY: seq cosim
 seq: $(SEQ_OUTPUTS) cosim
@@ -16,8 +16,9 @@ $(SEQ_BUILD)/seq_bbm.v $(SEQ_BUILD)/seq_bbm.json $(SEQ_BUILD)/seq_bbm.stat &: rt
 $(SEQ_BUILD)/seq_bbm.spice: $(SEQ_BUILD)/seq_bbm.json $(SEQ_SCRIPTS) $(SEQ_LIBRARY)
 	$(PYTHON) scripts/netlist_seq.py $< --library $(SEQ_LIBRARY) -o $@
 
-# steady-state levels from a gate-level Icarus run of the sequencer's bench
-$(SEQ_BUILD)/nodeset.spice: $(SEQ_BUILD)/seq_bbm.json \
+# steady-state levels from a gate-level Icarus run of the sequencer's bench; seq_flow's
+# report_power holds the routed design at the snapshot's levels
+$(SEQ_BUILD)/nodeset.spice $(SEQ_BUILD)/probe/snapshot.txt &: $(SEQ_BUILD)/seq_bbm.json \
 		$(SEQ_SCRIPTS) scripts/nodeset_seq.py benches/seq_sim/tb_seq_bbm.sv $(SEQ_LIBRARY)
 	$(PYTHON) scripts/nodeset_seq.py $< --library $(SEQ_LIBRARY) \
 		-o $@ --work $(SEQ_BUILD)/probe
@@ -55,4 +56,4 @@ $(SEQ_COSIM_PAIR): $(SEQ_BUILD)/seq_bbm.v $(SEQ_COSIM_WRAP) benches/include/seq_
 	$(call seq_cosim_image,seq_cosim_pair,$(SEQ_COSIM_WRAP) benches/include/seq_cosim_pair.v)
 
 # the netlist scripts run in the project's Python environment
-$(SEQ_BUILD)/seq_bbm.spice $(SEQ_BUILD)/nodeset.spice: | venv
+$(SEQ_BUILD)/seq_bbm.spice $(SEQ_BUILD)/nodeset.spice $(SEQ_BUILD)/probe/snapshot.txt: | venv
