@@ -33,3 +33,9 @@ export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(MIKSTAK)/logic/post_cts.tcl
 export MIKSTAK_SDC = $(SDC_FILE)
+
+# CLOCK TREE
+# thirteen sinks in one small block: one cluster of the smallest clock buffers
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+export CTS_CLUSTER_SIZE = 30
+export CTS_CLUSTER_DIAMETER = 100
