@@ -125,6 +125,8 @@ The model beside the benches at each corner (losses and isolation in dB, the ben
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`, platform sky130hd) and timed on its routed database with the flow's parasitics at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5 % derate on every delay (`seq_flow`). The fast Liberty is the kit's highest supply, 30 mV below the 1.98 V end of VDDL. The asynchronous inputs (TXEN, PD and supply-good's outputs) are synchronised or clear the registers, so they carry a 5 ns bound of their own and no hold check; that bound gives the worst setup slack, and the register-to-register paths have about 14.5 ns. The table above gives the slack and the violations (routed DRC, antenna, maximum slew, capacitance and fanout) of the run it names.
 
+The sequencer's power at 32 MHz in held transmit or receive is <!-- figure signoff seq_flow.sta_power_tx_uw tt --><!-- /figure --> by OpenSTA's `report_power` on the routed design (`seq_flow`, the kit's tt_025C_1v80 Liberty, the flow's parasitics, the clock toggling every period and every register and input held at its steady level), of which <!-- figure signoff seq_flow.sta_clock_tree_tx_uw tt --><!-- /figure --> is the clock tree. The power rows read the sequencer from its transistor netlist: the whole IP's VDDL draws <!-- figure signoff power.p_tx_vddl_uw tt --><!-- /figure --> in the `power` bench, about 0.5 uW of it static. That netlist carries the kit's junction areas on every transistor but has no clock tree, no routed wiring and none of the wiring inside each cell's layout, which the Liberty includes (41 fJ a flop a clock against 19 fJ in the netlist), so it reads the sequencer about 24 uW low. With the routed figure in its place the IP draws about 78 uW in either state, under the 130 uW limit.
+
 ## Curves
 
 The curves are drawn from the stand-in at tt with the extracted RX core by `scripts/datasheet_plots.py` (`make plots`), runs of 2026-12-24 06:27 to 06:42 UTC on commit e131bee. Each PNG names its runs in its metadata.

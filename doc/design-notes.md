@@ -367,7 +367,13 @@ The flow and its bench met these failures:
 
 ### Sequencer power
 
-This section is being rewritten with the sequencer's power (review finding G5).
+The `power` bench simulates the whole IP with the sequencer as transistors and averages each supply's power over four whole periods of the 32 MHz clock from 20 ns. The sequencer's cells are copies of the kit's, named `seq_sc_hd__*`, with ad, as, pd and ps on every transistor by the formula of the kit's xschem symbols (`scripts/netlist_seq.py`). The `seq_flow` bench also runs OpenSTA's `report_power` on the routed design at tt with every register and input held at its steady transmit or receive level, and the clock gate's output quiet while its enable is low.
+
+- **The sequencer's power was read low (review G5).** Cause: the kit's cell netlists carry no junction areas and the simulated netlist has no clock tree or wiring. Before (commit 86f35da, `signoff sim signoff/standin.toml power --corner tt`, 2026-12-24 08:01 UTC) the power rows read 53.486 and 53.485 uW; through the whole-period window 52.615 uW, of which VDDL drew 8.04 uW. With the junction areas (08:12 UTC) the rows read 53.780 and 53.779 uW and VDDL 9.203 uW; with the clock stopped VDDL draws 0.510 uW, so the sequencer's clocked power in the netlist is 8.69 uW. `report_power` on the routed design gave 48.32 uW in either state (08:26 UTC), a factor of 5.6 above it. Fix: the netlist's junctions and the routed figure beside the bench's in the datasheet; the difference is explained below and the clock tree was made lighter.
+- **Where the factor came from.** Energy a clock from single-cell decks (ideal clock edge, D and Q static, tt): dfrtp_1 16.6 fJ in the kit's netlist, 19.2 fJ with the formula's junctions, 42.7 fJ in Magic's extraction of the kit's own layout, 41.1 fJ in the Liberty; clkbuf_8 less its load 65.7, 81.0, 89.8 and about 85 fJ. The junctions add about 15 %, and most of the flop's missing energy is the wiring inside the cell layout (about 14.8 fF), which no formula gives. The 48.3 uW split as 8.7 uW that the netlist sees (13 clocked flops and the clock gate), 8.9 uW of in-cell wiring of the 13 flops, 22.4 uW inside the clock tree (eight clkbuf_8 and a load cell) and 8.2 uW of clock-net switching (about 23 fF of wire, 26 fF of buffer inputs, 26 fF of flop and clock-gate pins). In the bench the flops' clock pins are charged by the clock source through 50 ohm and not by VDDL.
+- **The stock clock tree was an H-tree for thirteen sinks.** Cause: ORFS's default buffer inference used clkbuf_8 at the root and clkbuf_16 at the sinks, 65 % of the sequencer's power. Fix: `logic/config.mk` gives CTS one cluster of the smallest clock buffers (clkbuf_1, clkbuf_2). The clock tree went from 31.43 to 16.09 uW and the sequencer from 48.32 to 32.94 uW, with setup slack 3.524 ns and hold slack 0.229 ns and no violation (`signoff sim signoff/standin.toml seq_flow`, 08:50 UTC). With the routed figure in place of the netlist's 8.7 uW, the IP draws about 78 uW in each state against 130 uW.
+- Not done: a power bench with the routed clock tree and wiring. It would take the routed netlist with each net's capacitance from the flow's SPEF and cell copies extracted from the kit's layouts, and would make the power bench depend on the flow.
+- Open: `benches/blocks/seq_spice.sp`, which no configuration runs, prints "FAIL wake: boost not on the second clock edge after release" with the netlists before and after the junction areas; it has not been traced.
 
 ## The model
 

@@ -36,7 +36,7 @@ Sign-off: `signoff run signoff/mikstak.toml`, commit ac30ad4, 2026-12-24 04:51 t
 | G2 the model's C_ds is zero | model bench: C_ds from the netlist's capacitance across each device (extraction on the RX core, stated estimates on the TX side), its TX loss and isolation beside its own whole-switch run and sp_tx at every corner | isolation <!-- figure standin model.model_iso_db ss_hot --><!-- /figure --> against <!-- figure standin model.sim_iso_db ss_hot --><!-- /figure -->, TX loss <!-- figure standin model.model_tx_il_db ss_hot --><!-- /figure --> against <!-- figure standin model.sim_tx_il_db ss_hot --><!-- /figure --> (the datasheet's model tables give every corner); with C_ds at zero the model gives 39.18 dB against the bench's 34.47 dB at tt (`signoff sim signoff/standin.toml model`, 2026-12-24 08:10 UTC) | fixed |
 | G3 the shunt arms' equations cancel out | `tests/test_model.py::test_a_shunt_term_moves_the_isolation`; the model bench prints each node's residual at every corner | ten times the RX shunt's R_on drops the model's isolation by about 14 dB | fixed |
 | G4 the model's compression names the wrong device | model bench: each inner node's load from a run that probes it, shares beside its own whole-switch AC run; the datasheet's share table beside stress's; the figure named model_first_limit_dbm | RX series share at the ANT end: model <!-- figure standin model.model_share_rxs_1 tt --><!-- /figure -->, stress <!-- figure standin stress.share_rxs_1 tt --><!-- /figure -->; first limit <!-- figure standin model.model_first_limit_dbm ss_hot --><!-- /figure --> | fixed |
-| G5 the sequencer's power read low | power bench beside the routed design's report_power | power_tx <!-- figure signoff power_tx -->53.48 uW at tt<!-- /figure --> in the sign-off (sequencer as kit transistors, no junction areas); report_power not run yet | open: closed with the sequencer's power rework |
+| G5 the sequencer's power read low | `power` (sequencer as kit transistors with the kit's junction formula, four whole clock periods) beside `seq_flow`'s report_power on the routed design (`doc/design-notes.md`, "Sequencer power") | power_tx <!-- figure signoff power_tx --><!-- /figure -->, the IP's VDDL <!-- figure signoff power.p_tx_vddl_uw tt --><!-- /figure -->; report_power <!-- figure signoff seq_flow.sta_power_tx_uw tt --><!-- /figure --> (48.32 uW with the stock clock tree, 08:26 UTC); the difference is the clock tree and the cells' internal wiring | fixed; the rows read the netlist, the datasheet gives both |
 | G6 schematic wire loads missing on the TX side | finger metal, gate wiring and pad plates scaled from the drawn core onto the TX arms and blocks (`doc/design-notes.md`, "Wire loads of the schematic TX side"); sp_tx, sp_rx, deadtime | TX loss <!-- figure standin tx_il --><!-- /figure -->, RX loss <!-- figure standin rx_il --><!-- /figure -->, dead time <!-- figure standin dead_time --><!-- /figure --> (before: 0.833 dB, 1.408 dB and 61.1 ns at ss_hot, run of ac30ad4) | fixed in the schematic; the drawn TX core replaces the estimates |
 | G7 bench limits in minutes | every transient bench bounded by counts (`benches/include/bound.ngs`); the sign-off's 'tool:' reasons | under the kit's junctions every large-signal and switching bench stops at a progress check, powerup and settle at 5000 points within about a minute (`doc/design-notes.md`, "Benches bounded by count"); `.ci/run` on a clean clone of 146726c with an empty HOME took 23 min 43 s, 2026-12-24 06:27 to 06:51 UTC | met |
 | G8 the documents quote different runs | `make datasheet` writes the README's table of results, the datasheet's tables and this table's row figures from the runs of one `make test`, named by the records that the runs leave in their folders (`tests/test_datasheet_table.py`) | one run named above | fixed |
