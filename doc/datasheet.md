@@ -129,11 +129,11 @@ The sequencer's power at 32 MHz in held transmit or receive is <!-- figure signo
 
 ## Curves
 
-The curves are drawn from the stand-in at tt with the extracted RX core by `scripts/datasheet_plots.py` (`make plots`), runs of 2026-12-24 06:27 to 06:42 UTC on commit e131bee. Each PNG names its runs in its metadata.
+The curves are drawn from the stand-in at tt with the extracted RX core by `scripts/datasheet_plots.py` (`make plots`), runs of 2026-12-24 09:13 to 09:16 UTC on commit fdcdb81. Each PNG names its runs in its metadata.
 
 ![S-parameters](plot_sparams.png)
 
-Transmit-mode insertion loss (S21, TX to ANT) and isolation (S31, TX to RX) against frequency, and the receive-mode insertion loss (ANT to RX). At 915 MHz: 0.673 dB, 34.32 dB and 1.088 dB.
+Transmit-mode insertion loss (S21, TX to ANT) and isolation (S31, TX to RX) against frequency, and the receive-mode insertion loss (ANT to RX). At 915 MHz: 0.901 dB, 34.47 dB and 1.512 dB.
 
 ![Compression](plot_compression.png)
 
@@ -141,15 +141,15 @@ Output power at ANT and gain against available power at TX, per settled step of 
 
 ![Harmonics](plot_harmonics.png)
 
-Second and third harmonics at ANT against available power at TX, from the same steps. The `harm` bench gives -60.10 dBc and -73.96 dBc at 14 dBm.
+Second and third harmonics at ANT against available power at TX, from the same steps. The `harm` bench gives -63.22 dBc and -74.48 dBc at 14 dBm.
 
 ![Stack share](plot_stack_share.png)
 
-Drain-source swing of each off stacked device over an even share of its stack's swing, transmit mode, at 18 and 21 dBm (`stress`). The worst is the TX shunt device nearest the return, 1.084 at 18 dBm; the two RX series devices share 1.012 and 0.988.
+Drain-source swing of each off stacked device over an even share of its stack's swing, transmit mode, at 18 and 21 dBm (`stress`). The worst is the TX shunt device nearest the return, 1.054 at 18 dBm; the two RX series devices share 1.012 and 0.988.
 
 ![RX settling](plot_rx_settle.png)
 
-ANT-to-RX loss of a small tone against time after TXEN falls (`settle`): within 0.5 dB of its final value after 540.0 ns.
+ANT-to-RX loss of a small tone against time after TXEN falls (`settle`): within 0.5 dB of its final value after 542.0 ns.
 
 ![RX core layout](rx_core_layout.png)
 
