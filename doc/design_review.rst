@@ -351,32 +351,39 @@ extraction in sp_rx and sp_tx. Figures and runs are in ``doc/review.md``.
        drawn device has about 0.4 pF across it: the model's isolation 3 dB
        high.
      - Medium
-     - Taken up with the model's rework (C_ds from the extraction).
-     - model bench, set beside sp_tx at five corners
+     - C_ds is the netlist's capacitance across each device: the
+       extraction's on the RX core, the stated estimate on the TX side.
+     - model bench: its TX loss and isolation beside its own whole-switch
+       run and sp_tx at five corners
    * - G3
      - The shunt arms' fitted admittance is subtracted from their AC run and
        added back, so the shunt terms change nothing.
      - Medium
-     - Taken up with the model's rework.
-     - a test that a shunt term moves the model's isolation
+     - Every arm closed form; node loads are each node's current to ground
+       with all the block's nodes at one voltage; residuals printed.
+     - ``test_a_shunt_term_moves_the_isolation``
    * - G4
      - The model's RX stack shares (1.43 at the ANT end) disagree with
        stress's (0.98 to 1.02).
      - Medium
-     - Taken up with the model's rework.
-     - model bench: shares beside stress's at five corners
+     - Inner-node loads from a run that probes each node; the figure named
+       a first limit.
+     - model bench and the datasheet's share table beside stress's
    * - G5
      - The sequencer's power is read low: no junction areas on the cell
        netlists and no clock tree.
      - Medium-low
-     - Taken up with the model's rework (report_power beside the bench).
-     - power bench; report_power on the routed design
+     - The kit's junction formula on the sequencer's cells, a whole-period
+       window, report_power in ``seq_flow`` beside the bench, a lighter
+       clock tree; the remaining difference explained in the notes.
+     - power bench; ``seq_flow``'s report_power
    * - G6
      - The schematic TX side carries no wire loads where the drawn core
        shows them.
      - Medium-low
-     - Taken up with the model's rework, until the TX core is drawn.
-     - sp_tx, deadtime
+     - Finger metal, gate wiring and pad plates scaled from the drawn core
+       onto the TX arms and blocks, until the TX core is drawn.
+     - sp_tx, sp_rx, deadtime
    * - G7
      - Bench limits were minutes, so the verdict depended on the machine's
        load, and the sign-off spent about 20 of its 26 minutes in limits.
