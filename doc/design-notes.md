@@ -383,6 +383,7 @@ The model bench (`python3 -m model`) holds each device by the seed design's equa
 - **The shunt arms' equations cancelled (review G3).** Cause: each shunt's fitted admittance was subtracted from its AC run as a node load and added back, so ten times every RX shunt term moved no figure. Fix: node loads are each node's current to ground with all the block's nodes at one voltage, and the arms stay closed form. `tests/test_model.py::test_a_shunt_term_moves_the_isolation`: ten times the RX shunt's R_on drops the isolation by about 14 dB.
 - **The model's shares named the wrong device (review G4).** Cause: each inner node got the core's port load twice, which gave RX stack shares of 1.425, 0.953 and 0.624 at tt. Fix: inner nodes take their own loads from the run that probes them (for example 80 fF and 0.10 mS at each TX shunt inner node and 164 fF at xseries_n1). The shares now agree with stress within 0.002 at every corner (the datasheet's table), and the compression figure is named `model_first_limit_dbm`, as it is not a 1 dB point: the RX series device at the ANT end, 28.59 dBm at tt and 28.05 dBm at ss_hot.
 - **The model missed its row after the TX side's wire loads (0.40 dB at tt).** Cause: the schematic's new Cds estimates were plain capacitors that the model did not read. Fix: C_ds and the gate and body wiring are read from the netlist's plain capacitors. The sizing study's own join check failed the same way (0.207 dB, without the pads' plates) and is back within 0.005 dB at tt, as both take the top's wiring from one function.
+- **The model bench stopped at its first whole-switch run in CI.** Cause: its whole-switch decks include the benches' held logic, whose sky130_fd_sc_hd__buf_2 had reached the bench only through the sequencer's netlist; once the sequencer's cells became its own `seq_sc_hd__*` copies, ngspice found no buf_2 (`.ci/run` on a clean clone of 0e276b8, 2026-12-24 09:27 UTC, SIGNOFF FAIL on model_rx_il in both configurations). Fix: the model and sizing benches list the kit's buf_2 among their cells.
 - **The model's P1dB was 21.5 dBm at tt** against the stand-in's sweep, which does not compress by 26 dBm. The first limit for the on TX series device was its saturation current at Vgs = VDDH/2 (73 mA at tt). Its gate is floated, so it rides the mean of drain and source, and the channel pinches off at the drain end only when half the swing takes the gate-drain voltage below threshold. Fix: the limit is 2 (VDDH/2 - V_th) of drain-source swing.
 
 The model's isolation is 0.08 to 0.36 dB below the bench's and its TX loss within 0.011 dB at every corner. The residuals at tt give the reason: the off devices hold about 48 fF more across the TX series device and 20 to 70 fF more at the off stacks' nodes than the block runs show. On the on devices the closed form's R_on (from the op's gds) is about 4 % under the AC value, which costs under 0.01 dB.
