@@ -228,4 +228,4 @@ datasheet: | venv
 	$(PYTHON) scripts/datasheet_table.py --limits signoff/mikstak.limits.toml \
 	  --signoff $(RUNS)/mikstak --standin $(RUNS)/standin \
 	  --core $(RUNS)/rx_core --core-limits signoff/rx_core.toml \
-	  --bound p1db=25 README.md doc/datasheet.md doc/review.md
+	  --pending signoff/pending --bound p1db=25 README.md doc/datasheet.md doc/review.md

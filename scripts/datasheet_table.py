@@ -102,12 +102,30 @@ def read_report(folder):
         found = STRETCH_NOTE.match(note)
         if found:
             stretch[found.group(1)] = found.group(2)
-    return {"verdict": verdict, "items": items, "stretch": stretch}
+    return {"name": report.get("name"), "verdict": verdict, "items": items, "stretch": stretch}
+
+
+def read_pending(path):
+    """{key: reason} of the pending list; a row the sign-off passes may still be held open there."""
+    held = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise TableError(f"{path}: no reason for {key}")
+        held[key] = reason.strip()
+    return held
 
 
 class Run:
-    def __init__(self, folder, limits):
+    def __init__(self, folder, limits, held=None):
         self.folder = Path(folder)
+        self.held = held or {}
         self.record = read_record(folder)
         self.report = read_report(folder)
         self.values, self.units = read_values(folder)
@@ -131,7 +149,10 @@ class Run:
         if item is not None:
             if item.get("pending"):
                 return f"pending ({reason_head(item['pending'])})"
-            return "met" if item["status"] == "pass" else item["status"]
+            if item["status"] == "pass":
+                reason = self.held.get(f"{self.report['name']}:spec:{name}")
+                return f"met, held pending ({reason_head(reason)})" if reason else "met"
+            return item["status"]
         if self.limits.get(name, {}).get("stretch"):
             found = self.report["stretch"].get(name)
             if found is None:
@@ -403,6 +424,7 @@ def main(argv=None):
     parser.add_argument("--standin", required=True, help="the stand-in's run folder")
     parser.add_argument("--core", help="the RX core's run folder")
     parser.add_argument("--core-limits", help="the RX core's configuration, for its rows")
+    parser.add_argument("--pending", help="the pending list, for rows held open that pass")
     parser.add_argument("--bound", action="append", default=[], metavar="BENCH=VALUE",
                         help="a bench whose figure at VALUE is a bound (a sweep's top)")
     parser.add_argument("documents", nargs="+", help="Markdown files with blocks or figures")
@@ -416,7 +438,8 @@ def main(argv=None):
             limits = tomllib.load(handle).get("spec", [])
         if not limits:
             raise TableError(f"{args.limits}: no [[spec]] rows")
-        runs = {"signoff": Run(args.signoff, limits), "standin": Run(args.standin, limits)}
+        held = read_pending(args.pending) if args.pending else {}
+        runs = {"signoff": Run(args.signoff, limits, held), "standin": Run(args.standin, limits, held)}
         core_limits = []
         if args.core:
             if not args.core_limits:

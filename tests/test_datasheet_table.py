@@ -236,3 +236,28 @@ def test_document_without_markers_fails(project):
 def test_unpaired_marker_fails(project):
     (project / "sheet.md").write_text(SHEET.replace("<!-- END tables -->", "<!-- END runs -->"))
     assert run(project) == 1
+
+
+def test_a_passing_row_held_on_the_pending_list(project):
+    pending = project / "pending"
+    pending.write_text("mikstak:spec:rx_il  tool: 0.06 dB off the stand-in\n")
+    assert datasheet_table.main(["--limits", str(project / "limits.toml"),
+                                 "--signoff", str(project / "mikstak"),
+                                 "--standin", str(project / "standin"),
+                                 "--core", str(project / "rx_core"),
+                                 "--core-limits", str(project / "core.toml"),
+                                 "--pending", str(pending), str(project / "README.md")]) == 0
+    text = (project / "README.md").read_text()
+    assert "| rx_il | <= 2 dB | 1.84 dB at ss_hot | met, held pending (tool) | 1.84 dB at ss_hot | met |" \
+        in text
+
+
+def test_a_pending_row_without_reason_fails(project):
+    pending = project / "pending"
+    pending.write_text("mikstak:spec:rx_il\n")
+    assert datasheet_table.main(["--limits", str(project / "limits.toml"),
+                                 "--signoff", str(project / "mikstak"),
+                                 "--standin", str(project / "standin"),
+                                 "--core", str(project / "rx_core"),
+                                 "--core-limits", str(project / "core.toml"),
+                                 "--pending", str(pending), str(project / "README.md")]) == 1
