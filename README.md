@@ -148,7 +148,7 @@ The kit's combined models, which the sign-off simulates, give the deep n-well tu
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells, the sources of the netlists (`make netlist`) |
-| `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic) |
+| `ip/mikstak.spice` | the top: `mikstak` (the IP) and `mikstak_switch` (everything but the logic); the top's sequencer is a transistor netlist for power at tt, not a timing view |
 | `scripts/rx_core_tubs.py` | the drawn RX core's tub junctions (rx_core_tubs, the level above the core) and tub sides, read from its GDS |
 | `rtl/seq_bbm.sv`, `logic/` | the sequencer, its synthesis (`make seq`) and its OpenROAD flow and timing bench (`make flow`, `seq_flow`) |
 | `model/` | the closed-form model of loss, isolation, compression and noise, and its bench (`python3 -m model`) |

@@ -167,6 +167,8 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`
 
 The sequencer's power at 32 MHz in held transmit or receive is <!-- figure signoff seq_flow.sta_power_tx_uw tt -->32.94 uW at tt<!-- /figure --> by OpenSTA's `report_power` on the routed design (`seq_flow`, the kit's tt_025C_1v80 Liberty, the flow's parasitics, the clock toggling every period and every register and input held at its steady level), of which <!-- figure signoff seq_flow.sta_clock_tree_tx_uw tt -->16.09 uW at tt<!-- /figure --> is the clock tree. The power rows read the sequencer from its transistor netlist: the whole IP's VDDL draws <!-- figure signoff power.p_tx_vddl_uw tt -->9.203 uW at tt<!-- /figure --> in the `power` bench, about 0.5 uW of it static. That netlist carries the kit's junction areas on every transistor but has no clock tree, no routed wiring and none of the wiring inside each cell's layout, which the Liberty includes (41 fJ a flop a clock against 19 fJ in the netlist), so it reads the sequencer about 24 uW low. With the routed figure in its place the IP draws about 78 uW in either state, under the 130 uW limit.
 
+The sequencer's transistor netlist, the `seq_bbm` of the `mikstak` top (`ip/mikstak.spice`), is the synthesised gates as the kit's cell netlists. It serves the power rows, which are at tt, and it is not a timing view: with CLK from a `sky130_fd_sc_hd__buf_2` it fails at ff_hot and ff_cold, where the WAKE count does not complete and the switch does not reach the state asked for. Switching at every corner is therefore simulated with the gate netlist co-simulated in Icarus (`deadtime`, `powerup`, `settle` and the boost benches), and the sequencer's timing is STA's on the routed design (`seq_flow`).
+
 ## Curves
 
 The curves are drawn from the stand-in at tt with the extracted RX core by `scripts/datasheet_plots.py` (`make plots`), runs of 2026-12-24 09:13 to 09:16 UTC on commit fdcdb81. Each PNG names its runs in its metadata.

@@ -45,3 +45,4 @@ Sign-off: `signoff run signoff/mikstak.toml`, commit 4a087cc, 2026-12-24 10:23 t
 | S2 the RF-metal budgets never checked in CI | row rx_path_r in `signoff/rx_core.toml` with `parasitics = "rc"` | <!-- figure core rx_path_r tt -->5.587 ohm at tt<!-- /figure -->, <!-- figure core rx_path_r -->9.468 ohm at ss_hot<!-- /figure --> (limit 14.5 ohm) | met |
 | S3 the SP3T's benches left out power-up | sp3_powerup | not built | open: closed with the third throw |
 | S4 the new benches take CI to about 63 minutes | CI on a clean clone | the SPDT's `.ci/run`: 36 min 32 s with the runs on four cores each (clean clone of f23adcd, 2026-12-24 05:18 UTC), 29 min 06 s with each run on every core (e131bee, 05:55 UTC), 23 min 43 s with the early check (146726c, 06:27 UTC; 163 core-minutes) | open until the third throw's benches are built; the SPDT's run is measured |
+| T1 the top's sequencer netlist is no timing view | datasheet, Sequencer; the switching benches co-simulate the gate netlist in Icarus; STA on the routed design (`seq_flow`) | none: the top's netlist fails its WAKE count at ff_hot and ff_cold | documented |
